@@ -1,0 +1,1 @@
+"""Zamline measurements, sizing search and read-access model."""
