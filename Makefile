@@ -8,7 +8,7 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-build/cells/%.spice: cells/%.sch $(wildcard cells/%.sym) zamline/netlist.py
+build/cells/%.spice: cells/%.sch cells/%.sym zamline/netlist.py
 	$(PYTHON) -m zamline.netlist $< $@
 
 clean:
