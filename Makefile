@@ -13,3 +13,16 @@ build/cells/%.spice: cells/%.sch cells/%.sym zamline/netlist.py
 
 clean:
 	rm -rf build
+
+STIMULI := $(foreach name,macro read power hold,build/benches/$(name)_stimulus.spice)
+
+all: $(STIMULI)
+
+build/benches/%_stimulus.spice: zamline/sequence.py
+	$(PYTHON) -m zamline.sequence $* $@
+
+.PHONY: window
+
+# Sizing search of the bitcell, outside CI (about 30 core-minutes).
+window: $(NETLISTS)
+	$(PYTHON) -m zamline.window --samples 40 --jobs 6 > doc/window.md

@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l9 lab=bl}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=wl}
 C {lab_pin.sym} 20 130 0 1 {name=l11 lab=q}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=vss}
-T {width inside the divider window, chosen by the window search} 60 90 0 0 0.2 0.2 {}
+T {0.5/0.20: window search, the longer channel buys write margin under mismatch} 60 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPU2 L=lpu W=wpu nf=1 mult=1 ad="'wpu*0.29'" pd="'2*(wpu+0.29)'" as="'wpu*0.29'" ps="'2*(wpu+0.29)'" nrd="'0.29/wpu'" nrs="'0.29/wpu'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=l14 lab=q}

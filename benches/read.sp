@@ -1,0 +1,31 @@
+* read path: farthest word and column, both data values, dout toggling
+.include ../build/benches/read_stimulus.spice
+.param vdd=1.8
+
+.include dut.spice
+
+* Column 15 reads 1 first, so its output latch starts at 0.
+.ic v(xdut.xcol15.xol.qo)=0
+
+.tran 10p 90n
+
+* CYCLES: write word 15, read it (1 on column 15), write its inverse, read it (0)
+.meas tran tclk1 when v(clk)='vdd/2' rise=2
+.meas tran tclk2 when v(clk)='vdd/2' rise=4
+.meas tran twl1 when v(xdut.wl15)='vdd/2' rise=2
+.meas tran twl2 when v(xdut.wl15)='vdd/2' rise=4
+.meas tran tsae1 when v(xdut.sae)='vdd/2' rise=1
+.meas tran tsae2 when v(xdut.sae)='vdd/2' rise=2
+.meas tran tout1 when v(dout15)='vdd/2' rise=1
+.meas tran tout2 when v(dout15)='vdd/2' fall=1
+.meas tran bl1 find v(xdut.xcol15.bl) at=tsae1
+.meas tran blb1 find v(xdut.xcol15.blb) at=tsae1
+.meas tran bl2 find v(xdut.xcol15.bl) at=tsae2
+.meas tran blb2 find v(xdut.xcol15.blb) at=tsae2
+
+* FIGURES
+.meas tran split param='min(bl1 - blb1, blb2 - bl2) * 1000'
+.meas tran access param='max(tout1 - tclk1, tout2 - tclk2) * 1e9'
+.meas tran wl_delay param='max(twl1 - tclk1, twl2 - tclk2) * 1e9'
+.meas tran sae_delay param='max(tsae1 - tclk1, tsae2 - tclk2) * 1e9'
+.end
