@@ -2,6 +2,7 @@
 
 import math
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -13,15 +14,28 @@ class MeasurementError(ValueError):
     pass
 
 
-def load_curve(path):
-    """Two columns, swept input then output, as wrdata writes them (it may repeat the sweep column)."""
+def load_vectors(path, count):
+    """Scale and values of count vectors from a wrdata file, which pairs every vector with its own scale column."""
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")  # an empty file only warns
+            data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] < 2:
-        raise MeasurementError(f"{path}: needs two columns and more than one row")
-    return data[:, 0], data[:, -1]
+    if data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise MeasurementError(f"{path}: needs {2 * count} columns and more than one row, holds {data.shape[1]} by {data.shape[0]}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: holds a value that is not a number")
+    scale = data[:, 0]
+    if np.any(data[:, 0::2] != scale[:, None]):
+        raise MeasurementError(f"{path}: the scale columns differ, so the vectors were not written together")
+    return scale, data[:, 1::2]
+
+
+def load_curve(path):
+    """Swept input and output of one DC sweep, as `wrdata FILE v(node)` writes it."""
+    swept, values = load_vectors(path, 1)
+    return swept, values[:, 0]
 
 
 def check_sweep(swept, output, vdd, name):
@@ -44,7 +58,7 @@ def lobes(curve_q, curve_qb, vdd):
     curve_q is (v(qb) forced, v(q) read) and curve_qb is (v(q) forced, v(qb) read). In the plane
     x = v(q), y = v(qb), both are turned by 45 degrees; the largest square in a lobe has its diagonal
     along x = y, so its side is the largest vertical gap between the turned curves over sqrt(2).
-    A negative side means that lobe has closed.
+    A lobe that has closed gives zero or less.
     """
     forced_qb, read_q = check_sweep(*curve_q, vdd, "curve of q")
     forced_q, read_qb = check_sweep(*curve_qb, vdd, "curve of qb")
@@ -54,7 +68,9 @@ def lobes(curve_q, curve_qb, vdd):
     low, high = max(u_a.min(), u_b.min()), min(u_a.max(), u_b.max())
     if high <= low:
         raise MeasurementError("the two curves do not overlap")
-    u = np.linspace(low, high, 4001)
+    # Both curves are piecewise linear between samples, so the gap is largest at one of their samples.
+    u = np.concatenate(([low, high], u_a, u_b))
+    u = np.unique(u[(u >= low) & (u <= high)])
     gap = np.interp(u, u_a[order_a], v_a[order_a]) - np.interp(u, u_b[order_b], v_b[order_b])
     return gap.max() / ROOT2, (-gap).max() / ROOT2
 
