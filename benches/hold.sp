@@ -5,7 +5,7 @@
 .include dut.spice
 
 * 16 writes end at 330 ns; the current is taken once the idle macro has settled.
-.tran 50p 600n
+.tran 100p 600n
 .meas tran idle_current avg i(vdd) from=500n to=600n
 .meas tran leakage_per_bit param='-idle_current / 256 * 1e9'
 .end

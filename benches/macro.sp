@@ -10,7 +10,7 @@
 + v(xdut.xcol8.xol.qob)=0 v(xdut.xcol9.xol.qo)=0 v(xdut.xcol10.xol.qob)=0 v(xdut.xcol11.xol.qo)=0
 + v(xdut.xcol12.xol.qob)=0 v(xdut.xcol13.xol.qo)=0 v(xdut.xcol14.xol.qob)=0 v(xdut.xcol15.xol.qo)=0
 
-.tran 20p 1290n 0 100p
+.tran 100p 1290n
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)

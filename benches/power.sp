@@ -4,7 +4,7 @@
 
 .include dut.spice
 
-.tran 20p 210n
+.tran 100p 210n
 
 * Two warm-up cycles, then eight cycles of write and read.
 .meas tran supply_current avg i(vdd) from=50n to=210n

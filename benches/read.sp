@@ -7,9 +7,10 @@
 * Column 15 reads 1 first, so its output latch starts at 0.
 .ic v(xdut.xcol15.xol.qo)=0
 
-.tran 10p 90n
+.tran 100p 90n
 
 * CYCLES: write word 15, read it (1 on column 15), write its inverse, read it (0)
+* The isolation PMOS turn off early in the sae edge, so the split is taken at sae 10%.
 .meas tran tclk1 when v(clk)='vdd/2' rise=2
 .meas tran tclk2 when v(clk)='vdd/2' rise=4
 .meas tran twl1 when v(xdut.wl15)='vdd/2' rise=2
@@ -18,10 +19,10 @@
 .meas tran tsae2 when v(xdut.sae)='vdd/2' rise=2
 .meas tran tout1 when v(dout15)='vdd/2' rise=1
 .meas tran tout2 when v(dout15)='vdd/2' fall=1
-.meas tran bl1 find v(xdut.xcol15.bl) at=tsae1
-.meas tran blb1 find v(xdut.xcol15.blb) at=tsae1
-.meas tran bl2 find v(xdut.xcol15.bl) at=tsae2
-.meas tran blb2 find v(xdut.xcol15.blb) at=tsae2
+.meas tran bl1 find v(xdut.xcol15.bl) when v(xdut.sae)='0.1 * vdd' rise=1
+.meas tran blb1 find v(xdut.xcol15.blb) when v(xdut.sae)='0.1 * vdd' rise=1
+.meas tran bl2 find v(xdut.xcol15.bl) when v(xdut.sae)='0.1 * vdd' rise=2
+.meas tran blb2 find v(xdut.xcol15.blb) when v(xdut.sae)='0.1 * vdd' rise=2
 
 * FIGURES
 .meas tran split param='min(bl1 - blb1, blb2 - bl2) * 1000'

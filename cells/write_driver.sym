@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -60 40 -60 {}
+L 4 40 -60 40 60 {}
+L 4 40 60 -40 60 {}
+L 4 -40 60 -40 -60 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=bl dir=inout}
+B 5 57.5 -42.5 62.5 -37.5 {name=blb dir=inout}
+B 5 -62.5 -2.5 -57.5 2.5 {name=wen dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=d dir=in}
+B 5 -62.5 37.5 -57.5 42.5 {name=db dir=in}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 -60 -40 -40 -40 {}
+L 4 40 -40 60 -40 {}
+L 4 -60 0 -40 0 {}
+L 4 -60 20 -40 20 {}
+L 4 -60 40 -40 40 {}
+L 4 0 60 0 80 {}
+T {@symname} -35 -26 0 0 0.25 0.25 {}
+T {@name} 45 -75 0 0 0.2 0.2 {}
