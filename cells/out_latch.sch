@@ -11,31 +11,67 @@ C {ipin.sym} -300 -140 0 0 {name=p3 lab=sae}
 C {opin.sym} -300 -110 0 0 {name=p4 lab=dout}
 C {iopin.sym} -300 -80 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -300 -50 0 1 {name=p6 lab=vss}
-T {SENSE INVERTERS} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MZEROP L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=s}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=zero}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {trip near half rail for speed. It lies above the balance point of the sense latch, so a split within a few mV of the offset can assert set and reset together until the latch resolves} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MZERON L=0.15 W=1.0 nf=1 mult=1 ad="'1.0*0.29'" pd="'2*(1.0+0.29)'" as="'1.0*0.29'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=zero}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=s}
-C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {holds zero low while s is precharged} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MONEP L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=sb}
-C {lab_pin.sym} 420 30 0 1 {name=l11 lab=one}
-C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vdd}
-T {mirror of MZEROP, so s and sb see equal loads} 460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MONEN L=0.15 W=1.0 nf=1 mult=1 ad="'1.0*0.29'" pd="'2*(1.0+0.29)'" as="'1.0*0.29'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l13 lab=one}
-C {lab_pin.sym} 380 200 0 0 {name=l14 lab=sb}
-C {lab_pin.sym} 420 230 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 420 200 0 1 {name=l16 lab=vss}
-T {mirror of MZERON} 460 190 0 0 0.2 0.2 {}
+T {SENSE GATES, NOR OF s OR sb WITH saeb} 0 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MZEROP1 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l200 lab=zero_top}
+C {lab_pin.sym} -20 0 0 0 {name=l201 lab=saeb}
+C {lab_pin.sym} 20 -30 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l203 lab=vdd}
+T {off while sae is low, so a slow s edge draws no crowbar current} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MZEROP2 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l204 lab=zero}
+C {lab_pin.sym} -20 200 0 0 {name=l205 lab=s}
+C {lab_pin.sym} 20 170 0 1 {name=l206 lab=zero_top}
+C {lab_pin.sym} 20 200 0 1 {name=l207 lab=vdd}
+T {trip near half rail for speed; above the sense latch's balance point, so a split within a few mV of the offset can assert set and reset together until the latch resolves} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MZERON L=0.15 W=1.0 nf=1 mult=1 ad="'1.0*0.29'" pd="'2*(1.0+0.29)'" as="'1.0*0.29'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l208 lab=zero}
+C {lab_pin.sym} -20 400 0 0 {name=l209 lab=s}
+C {lab_pin.sym} 20 430 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=l211 lab=vss}
+T {pulls zero low while s is high} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MZEROG L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l212 lab=zero}
+C {lab_pin.sym} -20 600 0 0 {name=l213 lab=saeb}
+C {lab_pin.sym} 20 630 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l215 lab=vss}
+T {holds zero low while sae is low} 60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MONEP1 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l216 lab=one_top}
+C {lab_pin.sym} 380 0 0 0 {name=l217 lab=saeb}
+C {lab_pin.sym} 420 -30 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 420 0 0 1 {name=l219 lab=vdd}
+T {mirror of MZEROP1, so s and sb see equal loads} 460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MONEP2 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 230 0 1 {name=l220 lab=one}
+C {lab_pin.sym} 380 200 0 0 {name=l221 lab=sb}
+C {lab_pin.sym} 420 170 0 1 {name=l222 lab=one_top}
+C {lab_pin.sym} 420 200 0 1 {name=l223 lab=vdd}
+T {mirror of MZEROP2} 460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MONEN L=0.15 W=1.0 nf=1 mult=1 ad="'1.0*0.29'" pd="'2*(1.0+0.29)'" as="'1.0*0.29'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l224 lab=one}
+C {lab_pin.sym} 380 400 0 0 {name=l225 lab=sb}
+C {lab_pin.sym} 420 430 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 420 400 0 1 {name=l227 lab=vss}
+T {mirror of MZERON} 460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MONEG L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l228 lab=one}
+C {lab_pin.sym} 380 600 0 0 {name=l229 lab=saeb}
+C {lab_pin.sym} 420 630 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=l231 lab=vss}
+T {mirror of MZEROG} 460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSAEBP L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 830 0 1 {name=l232 lab=saeb}
+C {lab_pin.sym} -20 800 0 0 {name=l233 lab=sae}
+C {lab_pin.sym} 20 770 0 1 {name=l234 lab=vdd}
+C {lab_pin.sym} 20 800 0 1 {name=l235 lab=vdd}
+T {local sae complement, four small gates} 60 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MSAEBN L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l236 lab=saeb}
+C {lab_pin.sym} -20 1000 0 0 {name=l237 lab=sae}
+C {lab_pin.sym} 20 1030 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l239 lab=vss}
+T {its fall opens the sense gates} 60 990 0 0 0.2 0.2 {}
 T {SET AND RESET GATES} 800 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MSETP1 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=vdd}

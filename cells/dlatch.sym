@@ -1,0 +1,29 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=d dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=en dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=enb dir=in}
+B 5 57.5 -12.5 62.5 -7.5 {name=q dir=out}
+B 5 57.5 7.5 62.5 12.5 {name=qb dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 -60 -20 -40 -20 {}
+L 4 -60 0 -40 0 {}
+L 4 -60 20 -40 20 {}
+L 4 40 -10 60 -10 {}
+L 4 40 10 60 10 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+T {@symname} -25 -6 0 0 0.25 0.25 {}
+T {@name} 45 -55 0 0 0.2 0.2 {}

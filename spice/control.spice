@@ -1,0 +1,33 @@
+* CLOCK PHASES AND ENABLES
+* Pull-ups are 0.18 um long, because at ff 105 C a 0.15 um PMOS that is off in idle leaks 5 to
+* 200 times more. Widths on the timed edges are a third up to make up the drive.
+.subckt control clk we_l clk_d pre_b wl_en wen len lenb vdd vss
+
+* NON-OVERLAP DELAY
+* Every stage pairs a strong short device for the rising clk edge with a weak 0.35 um one for the
+* falling edge. clk_d follows a rising clk within 0.2 ns, so the word line is not held back, and falls
+* late enough that precharge and the latches return well after the word line and wen are down.
+xdelay1 clk delay1 vdd vss inv wn=1.0 wp=0.42 lnmos=0.15 lpmos=0.35     $ weak pull-up
+xdelay2 delay1 delay2 vdd vss inv wn=0.42 wp=2.6 lnmos=0.35 lpmos=0.18  $ weak pull-down
+xdelay3 delay2 delay3 vdd vss inv wn=1.0 wp=0.42 lnmos=0.15 lpmos=0.35  $ weak pull-up
+xdelay4 delay3 clk_d vdd vss inv wn=0.42 wp=2.6 lnmos=0.35 lpmos=0.18   $ weak pull-down, pull-up drives four gates and the sense chain
+
+* PRECHARGE
+xprenor clk_d clk pre_n vdd vss nor2 wn=1.26 wp=5.0 lnmos=0.15 lpmos=0.18    $ wide series pull-up into the 16 um driver
+xpredrv pre_n pre_b vdd vss inv wn=3.0 wp=13.0 lnmos=0.15 lpmos=0.18         $ 48 precharge gates and 38 um of wire, high before any word line
+
+* WORD-LINE ENABLE
+xwlnand clk_d clk wl_n vdd vss nand2 wn=1.68 wp=1.68 lnmos=0.15 lpmos=0.18   $ clk_d at the top of the stack, it arrives last
+xwldrv wl_n wl_en vdd vss inv wn=2.0 wp=5.0 lnmos=0.15 lpmos=0.18            $ 16 row gates, 51 um of decoder wire and the wen gate
+
+* WRITE ENABLE
+* wen is gated from wl_en rather than from clk and clk_d, so it rises with the word line. Gated from
+* clk_d it rose within 10 ps of pre_b reaching 90% of vdd at ff.
+xwenand wl_en we_l wen_n vdd vss nand2 wn=1.26 wp=1.68 lnmos=0.15 lpmos=0.18 $ wl_en at the top of the stack
+xwendrv wen_n wen vdd vss inv wn=3.0 wp=5.0 lnmos=0.15 lpmos=0.18            $ 32 write-driver gates and 38 um of wire, quick fall
+
+* LATCH ENABLE
+xlennor clk_d clk latch_open vdd vss nor2 wn=0.42 wp=1.26 lnmos=0.15 lpmos=0.18  $ small, the latches are meant to open late
+xlenbdrv latch_open lenb vdd vss inv wn=0.84 wp=2.1 lnmos=0.15 lpmos=0.18        $ 42 gates of 21 latches and their wire
+xlendrv lenb len vdd vss inv wn=0.84 wp=2.1 lnmos=0.15 lpmos=0.18                $ 42 gates of 21 latches and their wire
+.ends

@@ -1,0 +1,27 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and its fix.
+
+## Sense latch slow to regenerate at cold slow corners
+With the cross-coupled PMOS at L = 0.30 um, the latch balanced near 0.6 to 0.7 V with about 2 uA flowing, so a split within a millivolt of the offset took 4.4 ns to resolve at ss. In the sense bench, 9 of 50 samples at tt -40 C had not resolved within 1 ns. The PMOS went to 1.0/0.15 um (1.3 ns for 0.1 mV, offset sigma unchanged), sae is held for 2 ns in the sense bench, and the offset script takes a single unresolved step between the two groups as the offset.
+
+## Set and reset together in the output latch
+The s and sb inverters trip at 0.68 to 0.99 V, above the sense latch's balance point, so a slow decision can assert set and reset at once and glitch dout. A low-trip inverter cured it but cost 150 to 300 ps of dout delay, so the fast inverter stays. No glitch was seen at 100 mV of split or more at any corner tried, and the sense bench judges dout only on steps that settled 0.4 ns before sae fell.
+
+## dout too slow at ss
+A NAND-NAND latch and a plain buffer put five gates behind the sense amplifier, and dout came 0.46 ns after sae at ss against a 0.4 ns budget. dout is now NAND(set_b, qob), which raises dout straight from set_b (0.35 ns at ss) and still equals qo whenever set_b is high.
+
+## Timestep too small in the sense bench
+With a 20 ps maximum step, ngspice stopped past 130 ns on a one-rounding-unit step at a source breakpoint, and a B-source staircase failed the same way. The bench now builds its PWL staircase in the control section with `alter @vbl[pwl]` and sets no maximum step.
+
+## Isolation PMOS turn off early in the sae edge
+The sae gate rises while the discharging bit line falls, so the isolation PMOS cut off near the start of the edge. At ss the split was 310 mV at sae 50% but 45 mV at sae 10%, and with sae launched almost with the word line the latch saw about 1 mV and read wrong data. The read bench takes the split at sae 10% of vdd.
+
+## Read bench ran for 9 minutes
+`.tran 10p 90n` also set the largest step to 10 ps, so 90 ns of the whole macro took 444 s of analysis. A print step of 100 ps gave 60 s with the same split and access within 2%. The macro, power and hold benches use 100 ps too.
+
+## Measures taken at another measure's time
+`.meas ... find v(bl) at=tsae1` failed, because ngspice evaluates `at=` when it reads the deck, before tsae1 exists. The read bench uses `find ... when v(xdut.sae)=...` instead.
+
+## Truncated margin file accepted by the macro checker
+The first macro checker read a `margin.txt` cut at a line boundary and reported the margin of the cycles it held. It now requires the file to reach the last falling edge, and a test covers it.
