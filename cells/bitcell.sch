@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=qb}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=q}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
-T {weakest device, so a write wins} 60 -110 0 0 0.2 0.2 {}
+T {0.42/0.18: weakest device, so a write wins; 0.18 um cuts its leakage at ff 105 C from 8 to 1.7 nA} 60 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MPD1 L=lpd W=wpd nf=1 mult=1 ad="'wpd*0.29'" pd="'2*(wpd+0.29)'" as="'wpd*0.29'" ps="'2*(wpd+0.29)'" nrd="'0.29/wpd'" nrs="'0.29/wpd'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=q}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=qb}

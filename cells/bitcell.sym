@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wpd=@wpd lpd=@lpd wax=@wax lax=@lax wpu=@wpu lpu=@lpu"
-template="name=x1 wpd=1.0 lpd=0.15 wax=0.5 lax=0.2 wpu=0.42 lpu=0.15"
+template="name=x1 wpd=1.0 lpd=0.15 wax=0.5 lax=0.2 wpu=0.42 lpu=0.18"
 }
 V {}
 S {}

@@ -1,6 +1,6 @@
 * SENSE-ENABLE DELAY
 * Pull-ups outside the chain are 0.18 um long against leakage at ff 105 C, as in the control.
-.subckt sae_delay clk clk_d rd sae vdd vss
+.subckt sae_delay clk clk_d rd sae_n sae vdd vss
 
 * CHAIN
 * Two 0.5 um stages give the split time in few devices. sae follows the far word line by about

@@ -34,8 +34,8 @@ xld14 din14 len lenb d14 db14 vdd vss dlatch
 xld15 din15 len lenb d15 db15 vdd vss dlatch
 
 * CLOCKS AND ENABLES
-xctl clk we_l clk_d pre_b wl_en wen len lenb vdd vss control
-xsae clk clk_d we_lb sae vdd vss sae_delay
+xctl clk we_l clk_d sae_n pre_b wl_en wen len lenb vdd vss control
+xsae clk clk_d we_lb sae_n sae vdd vss sae_delay
 
 * ROW DECODER
 xdec la0 la0b la1 la1b la2 la2b la3 la3b wl_en
@@ -108,4 +108,36 @@ xwsae12 sae vss wire_column_span
 xwsae13 sae vss wire_column_span
 xwsae14 sae vss wire_column_span
 xwsae15 sae vss wire_column_span
+xwlen0 len vss wire_column_span
+xwlen1 len vss wire_column_span
+xwlen2 len vss wire_column_span
+xwlen3 len vss wire_column_span
+xwlen4 len vss wire_column_span
+xwlen5 len vss wire_column_span
+xwlen6 len vss wire_column_span
+xwlen7 len vss wire_column_span
+xwlen8 len vss wire_column_span
+xwlen9 len vss wire_column_span
+xwlen10 len vss wire_column_span
+xwlen11 len vss wire_column_span
+xwlen12 len vss wire_column_span
+xwlen13 len vss wire_column_span
+xwlen14 len vss wire_column_span
+xwlen15 len vss wire_column_span
+xwlenb0 lenb vss wire_column_span
+xwlenb1 lenb vss wire_column_span
+xwlenb2 lenb vss wire_column_span
+xwlenb3 lenb vss wire_column_span
+xwlenb4 lenb vss wire_column_span
+xwlenb5 lenb vss wire_column_span
+xwlenb6 lenb vss wire_column_span
+xwlenb7 lenb vss wire_column_span
+xwlenb8 lenb vss wire_column_span
+xwlenb9 lenb vss wire_column_span
+xwlenb10 lenb vss wire_column_span
+xwlenb11 lenb vss wire_column_span
+xwlenb12 lenb vss wire_column_span
+xwlenb13 lenb vss wire_column_span
+xwlenb14 lenb vss wire_column_span
+xwlenb15 lenb vss wire_column_span
 .ends
