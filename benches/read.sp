@@ -8,10 +8,6 @@
 .ic v(xdut.xcol15.xol.qo)=0
 
 .tran 100p 90n
-.control
-run
-wrdata read.txt v(clk) v(xdut.wl15) v(xdut.sae) v(xdut.xcol15.bl) v(xdut.xcol15.blb) v(dout15)
-.endc
 
 * CYCLES: write word 15, read it (1 on column 15), write its inverse, read it (0)
 * The isolation PMOS turn off early in the sae edge, so the split is taken at sae 10%.

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Output latch, set and reset only while sae is high} -300 -260 0 0 0.4 0.4 {}
+T {Output latch, set and reset only while sae is high}
+T {Every PMOS is 0.18 um long: at ff, 1.98 V, 105 C the 0.15 um ones leaked 0.8 uA a latch in idle} -300 -230 0 0 0.25 0.25 {} -300 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=s}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=sb}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=sae}
@@ -12,13 +13,13 @@ C {opin.sym} -300 -110 0 0 {name=p4 lab=dout}
 C {iopin.sym} -300 -80 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -300 -50 0 1 {name=p6 lab=vss}
 T {SENSE GATES, NOR OF s OR sb WITH saeb} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MZEROP1 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MZEROP1 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l200 lab=zero_top}
 C {lab_pin.sym} -20 0 0 0 {name=l201 lab=saeb}
 C {lab_pin.sym} 20 -30 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l203 lab=vdd}
 T {off while sae is low, so a slow s edge draws no crowbar current} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MZEROP2 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MZEROP2 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l204 lab=zero}
 C {lab_pin.sym} -20 200 0 0 {name=l205 lab=s}
 C {lab_pin.sym} 20 170 0 1 {name=l206 lab=zero_top}
@@ -36,13 +37,13 @@ C {lab_pin.sym} -20 600 0 0 {name=l213 lab=saeb}
 C {lab_pin.sym} 20 630 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l215 lab=vss}
 T {holds zero low while sae is low} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MONEP1 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MONEP1 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l216 lab=one_top}
 C {lab_pin.sym} 380 0 0 0 {name=l217 lab=saeb}
 C {lab_pin.sym} 420 -30 0 1 {name=l218 lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l219 lab=vdd}
 T {mirror of MZEROP1, so s and sb see equal loads} 460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MONEP2 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MONEP2 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l220 lab=one}
 C {lab_pin.sym} 380 200 0 0 {name=l221 lab=sb}
 C {lab_pin.sym} 420 170 0 1 {name=l222 lab=one_top}
@@ -60,7 +61,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l229 lab=saeb}
 C {lab_pin.sym} 420 630 0 1 {name=l230 lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l231 lab=vss}
 T {mirror of MZEROG} 460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSAEBP L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSAEBP L=0.18 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l232 lab=saeb}
 C {lab_pin.sym} -20 800 0 0 {name=l233 lab=sae}
 C {lab_pin.sym} 20 770 0 1 {name=l234 lab=vdd}
@@ -73,13 +74,13 @@ C {lab_pin.sym} 20 1030 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l239 lab=vss}
 T {its fall opens the sense gates} 60 990 0 0 0.2 0.2 {}
 T {SET AND RESET GATES} 800 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MSETP1 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MSETP1 L=0.18 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=sae}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=set_b}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=vdd}
 T {releases set_b when sae falls, so the latch holds} 860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MSETP2 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MSETP2 L=0.18 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=one}
 C {lab_pin.sym} 1220 30 0 1 {name=l23 lab=set_b}
@@ -97,13 +98,13 @@ C {lab_pin.sym} 780 400 0 0 {name=l30 lab=sae}
 C {lab_pin.sym} 820 430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 820 400 0 1 {name=l32 lab=vss}
 T {same width as MSETN1, wide enough to pull set_b down through the output gate load} 860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MRESETP1 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MRESETP1 L=0.18 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l34 lab=sae}
 C {lab_pin.sym} 1620 30 0 1 {name=l35 lab=reset_b}
 C {lab_pin.sym} 1620 0 0 1 {name=l36 lab=vdd}
 T {mirror of MSETP1} 1660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MRESETP2 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MRESETP2 L=0.18 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1980 0 0 0 {name=l38 lab=zero}
 C {lab_pin.sym} 2020 30 0 1 {name=l39 lab=reset_b}
@@ -122,13 +123,13 @@ C {lab_pin.sym} 1620 430 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1620 400 0 1 {name=l48 lab=vss}
 T {mirror of MSETN2} 1660 390 0 0 0.2 0.2 {}
 T {SR LATCH} 2400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MQOP1 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MQOP1 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l50 lab=set_b}
 C {lab_pin.sym} 2420 30 0 1 {name=l51 lab=qo}
 C {lab_pin.sym} 2420 0 0 1 {name=l52 lab=vdd}
 T {sets qo on the read-1 path; 2.0 um so qo settles well before sae can fall} 2460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MQOP2 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MQOP2 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l54 lab=qob}
 C {lab_pin.sym} 2820 30 0 1 {name=l55 lab=qo}
@@ -146,13 +147,13 @@ C {lab_pin.sym} 2380 400 0 0 {name=l62 lab=set_b}
 C {lab_pin.sym} 2420 430 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2420 400 0 1 {name=l64 lab=vss}
 T {same width as MQON1} 2460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MQOBP1 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MQOBP1 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 3180 0 0 0 {name=l66 lab=reset_b}
 C {lab_pin.sym} 3220 30 0 1 {name=l67 lab=qob}
 C {lab_pin.sym} 3220 0 0 1 {name=l68 lab=vdd}
 T {mirror of MQOP1} 3260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MQOBP2 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MQOBP2 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 3580 0 0 0 {name=l70 lab=qo}
 C {lab_pin.sym} 3620 30 0 1 {name=l71 lab=qob}
@@ -171,13 +172,13 @@ C {lab_pin.sym} 3220 430 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 3220 400 0 1 {name=l80 lab=vss}
 T {mirror of MQON2} 3260 390 0 0 0.2 0.2 {}
 T {OUTPUT GATE} 4000 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MOUTP1 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MOUTP1 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 3980 0 0 0 {name=l82 lab=qob}
 C {lab_pin.sym} 4020 30 0 1 {name=l83 lab=dout}
 C {lab_pin.sym} 4020 0 0 1 {name=l84 lab=vdd}
 T {dout = NAND(set_b, qob) equals qo whenever set_b is released; 2.0 um for the 10 fF load} 4060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 0 0 0 {name=MOUTP2 L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 0 0 0 {name=MOUTP2 L=0.18 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 -30 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 4380 0 0 0 {name=l86 lab=set_b}
 C {lab_pin.sym} 4420 30 0 1 {name=l87 lab=dout}

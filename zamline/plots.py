@@ -58,8 +58,14 @@ def window_plot():
 
 
 def read_waveforms(folder):
-    """Word line, sae, bit lines and dout of the read bench at one corner."""
-    data = np.loadtxt(Path(folder) / "read.txt")
+    """Word line, sae, bit lines and dout, rerunning the deck that signoff wrote for the read bench at tt."""
+    folder = Path(folder)
+    deck = (folder / "run.sp").read_text().replace("\n.end\n", "\n.control\nrun\nwrdata read.txt " + " ".join(
+        f"v({node})" for node in ("clk", "xdut.wl15", "xdut.sae", "xdut.xcol15.bl", "xdut.xcol15.blb", "dout15")) + "\n.endc\n.end\n")
+    with tempfile.TemporaryDirectory(prefix="plot") as scratch:
+        (Path(scratch) / "cells.spice").write_text((folder / "cells.spice").read_text())
+        kit.run(deck, scratch)
+        data = np.loadtxt(Path(scratch) / "read.txt")
     time = data[:, 0] * 1e9
     names = ["clk", "wl15", "sae", "bl", "blb", "dout15"]
     figure, axes = plt.subplots(figsize=(7, 4))
