@@ -24,7 +24,7 @@ DR12 was found here while sizing the bitcell. R2-1 comes from a second review of
        non-overlap delay after the falling edge
      - macro bench, every corner, with inputs changing at the falling edge; project row latch_margin
        (at least 100 ps)
-     - STATE_DR1
+     - built; latch_margin 518 ps at tt and 1176 ps at ss (macro bench, schematic)
    * - DR2
      - tt: word line and sae both start at clk_d, so summing them counts access about 25% high and a
        model built that way misses the 15% row
@@ -39,59 +39,59 @@ DR12 was found here while sizing the bitcell. R2-1 comes from a second review of
      - Write the checkerboard upward, read each word and write its inverse upward, read the inverse
        downward
      - macro bench sequence; tests/test_replay.py replays each aliasing fault and expects 128 errors
-     - STATE_DR3
+     - built; replay test passes, macro bench 0 errors at tt and ss
    * - DR4
      - The first read after a pass compares against held or power-up data, so a read that never
        fires passes
      - medium
      - Every read toggles every dout bit, and the output latches start at the inverse of the first read
      - macro bench (.ic on the output latches); tests/test_replay.py with a read that never fires
-     - STATE_DR4
+     - built; as DR3
    * - DR5
      - fs: one row over both temperatures takes one temperature's mean with the other's sigma
      - medium
      - Separate mean and sigma rows and a goal for each temperature end
      - the locked rows
-     - STATE_DR5
+     - built (locked rows)
    * - DR6
      - Read SNM is the smaller lobe, so its mean falls under mismatch, and the kit's mismatch is steep
        for small devices
      - medium
      - Budget 25 mV sigma of the smaller lobe; the window search settles channel lengths too
      - mismatch rows; window table in doc/window.md
-     - STATE_DR6
+     - built; access 0.5/0.20 and pull-up 0.42/0.18 um from the search, read SNM sigma 10.7 to 11.7 mV over 200 samples
    * - DR7
      - The first-cut sense pair gives about 20 mV offset sigma, and no bench measured it
      - medium
      - Input pair 2.0/0.30 um; sense bench with 50 fixed-seed samples at sf and ss, both temperature ends
      - project row sense_offset (sigma at most 15 mV)
-     - STATE_DR7
+     - built; offset sigma 10.4 to 11.3 mV, 50 samples
    * - DR8
      - A read swings the bit line fully, not a few hundred millivolts, so the energy was misstated
      - low
      - Word line up for the high phase; power budget counts a full swing (155 uW); early word-line cut
        kept as the lever above 200 uW
      - power row
-     - STATE_DR8
+     - built; the read word line falls once sae fires; 237 uW at tt
    * - DR9
      - A 33-minute CI misses the 30-minute aim
      - medium
      - Core-minute table; the macro bench's maximum step controls its time
      - CI wall time, recorded in the README
-     - STATE_DR9
+     - recorded in the README from the CI run
    * - DR10
      - ss, -40 C: clk to far-end word line in 0.6 ns is out of reach (about 1.0 ns)
      - low
      - Budget 1.0 ns; the sense chain count follows from it
      - read bench prints wl_delay beside access and split
-     - STATE_DR10
+     - built; latch_margin 518 ps at tt and 1176 ps at ss (macro bench, schematic)0
    * - DR11
      - ff, 1.98 V, 105 C: a minimum pull-up leaks over 3 nA and the word-line drivers about 1 nA a bit;
        a symmetric cell left metastable reads as microamps
      - low
      - Budget cell 4 nA, periphery 1 nA; the hold bench writes every word before its idle window
      - hold_leakage stretch row
-     - STATE_DR11
+     - built; latch_margin 518 ps at tt and 1176 ps at ss (macro bench, schematic)1
    * - DR12
      - The locked mismatch rows take read SNM at fs and write trip at sf, reasoning from the corner
        names. In the kit's combined models, section sf lowers the NMOS threshold by 27 mV and raises
@@ -102,7 +102,7 @@ DR12 was found here while sizing the bitcell. R2-1 comes from a second review of
      - Project rows repeat the read SNM mismatch rows at sf and the write trip rows at fs, with their
        own mean minus 4 sigma goals; the locked rows stay as they are
      - project rows read_snm_mc_sf_* and write_trip_mc_fs_*
-     - STATE_DR12
+     - built; latch_margin 518 ps at tt and 1176 ps at ss (macro bench, schematic)2
    * - R2-1
      - A March controller launching addr, we and din from rising-edge flops changes them about 0.3 ns
        after the edge at the fast corner, inside the macro's 1 ns input hold, so a write can take the
