@@ -40,37 +40,43 @@ The widths follow the textbook, and the lengths do not. The sizing search (`make
 
 ## Results
 
-From `signoff sim signoff/zamline.toml snm write` (bitcell), `read`, `macro --corner tt` and `--corner ss`, `power`, `hold` and `sense` on this tree, schematic.
+From the CI run of this tree (`make check`, which runs `signoff run signoff/zamline.toml`), every figure on the schematic.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| function_tt, function | 0 errors of 512 | 0 | tt, ss (other corners in CI) |
-| latch_margin (project) | at least 100 ps | 518 ps at tt, 1176 ps at ss | |
+| function_tt, function | 0 errors of 512 | 0 at every corner | tt, ss, ff, sf, fs |
+| latch_margin (project) | at least 100 ps | 554 ps | ff (1176 ps at ss) |
 | read_snm | at least 160 mV (extracted cell) | 326 mV | sf, 1.62 V, 105 C |
 | read SNM mean - 4 sigma, 200 samples, fs | at least 60 mV | 378 mV cold, 356 mV hot | fs, 1.62 V |
-| read SNM mean - 4 sigma, 200 samples, sf (project) | at least 60 mV | 295 mV cold, 269 mV hot | sf, 1.62 V |
+| read SNM mean - 4 sigma, 200 samples, sf (project) | at least 60 mV | 295 mV cold, 268 mV hot | sf, 1.62 V |
 | write trip mean - 4 sigma, 200 samples, sf | at least 150 mV | 558 mV cold, 540 mV hot | sf, 1.62 V |
 | write trip mean - 4 sigma, 200 samples, fs (project) | at least 150 mV | 351 mV cold, 333 mV hot | fs, 1.62 V |
-| split | at least 100 mV (extracted column) | 452 mV | fs |
-| read_access | at most 4 ns | 1.62 ns | ss |
+| split | at least 100 mV (extracted column) | 455 mV | fs |
+| read_access | at most 4 ns | 1.72 ns | ss |
 | wl_delay (project) | at most 1.0 ns | 0.79 ns | ss |
-| power | at most 250 uW | 234 uW | tt, 1.8 V, 27 C |
-| sense_offset (project) | sigma at most 15 mV | 11.3 mV | sf, 105 C, 50 samples |
-| hold_leakage (stretch) | at most 5 nA per bit | 51.7 nA, unmet | ff, 1.98 V, 105 C |
+| power | at most 250 uW | 237 uW | tt, 1.8 V, 27 C |
+| sense_offset (project) | sigma at most 15 mV | 9.5 mV | sf, 105 C, 50 samples |
+| hold_leakage (stretch) | at most 5 nA per bit | 3.7 nA | ff, 1.98 V, 105 C |
 
-The split is taken at sae 10% of vdd, because the isolation PMOS turn off early in the sae edge. Read SNM sigma is 10.7 to 11.7 mV and write trip sigma 27.8 to 29.5 mV over the four mismatch groups.
+The split is taken at sae 10% of vdd, because the isolation PMOS turn off early in the sae edge. Read SNM sigma is 10.7 to 11.7 mV and write trip sigma 27.8 to 29.5 mV over the four mismatch groups of each.
 
-Read path at each corner (`signoff sim signoff/zamline.toml read --corner tt,ss,ff,sf,fs`):
+Read path at each corner, from the same run:
 
-| Corner | clk to word line (ns) | clk to sae (ns) | split (mV) | access (ns) |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.55 | 0.80 | 514 | 1.13 |
-| ss, 1.62 V, -40 C | 0.79 | 1.15 | 544 | 1.62 |
-| ff, 1.98 V, 105 C | 0.42 | 0.64 | 622 | 0.89 |
-| sf, 1.62 V, -40 C | 0.74 | 1.09 | 650 | 1.49 |
-| fs, 1.62 V, 105 C | 0.67 | 1.00 | 452 | 1.44 |
+| Corner | clk to word line (ns) | clk to sae (ns) | split (mV) | access (ns) | latch_margin (ps) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.55 | 0.81 | 518 | 1.17 | 762 |
+| ss, 1.62 V, -40 C | 0.79 | 1.16 | 548 | 1.72 | 1176 |
+| ff, 1.98 V, 105 C | 0.44 | 0.67 | 626 | 0.94 | 554 |
+| sf, 1.62 V, -40 C | 0.74 | 1.11 | 656 | 1.56 | 1137 |
+| fs, 1.62 V, 105 C | 0.67 | 1.01 | 455 | 1.49 | 864 |
 
-clk to sae, which the sense chain sets, spreads from 0.64 ns at ff to 1.15 ns at ss.
+clk to sae, which the sense chain sets, spreads from 0.67 ns at ff to 1.16 ns at ss.
+
+![Read butterfly](butterfly.png)
+![Access window](window.png)
+![Read waveforms](read.png)
+
+The butterfly and the read waveforms come from `make plots`, the window plot from the table in `doc/window.md`.
 
 ## Blocks
 
@@ -86,4 +92,4 @@ clk to sae, which the sense chain sets, spreads from 0.64 ns at ff to 1.15 ns at
 
 ## Limits of this release
 
-Hold leakage is ten times its stretch figure. The bitcells account for 1.7 nA each, and the rest is periphery at ff, 1.98 V, 105 C. No block is drawn, so the rows that the specification states for extracted netlists are judged on the schematic, and the read-access model, the SystemVerilog model and the March C- controller are not built. `signoff/pending` lists each.
+No block is drawn, so the rows that the specification states for extracted netlists (read SNM of the extracted cell, split on the extracted column) are judged on the schematic. The read-access model, the SystemVerilog model, the March C- controller and three of the four planted faults are not built. `signoff/pending` lists each.
