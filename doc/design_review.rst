@@ -24,7 +24,7 @@ DR12 was found here while sizing the bitcell. R2-1 comes from a second review of
        non-overlap delay after the falling edge
      - macro bench, every corner, with inputs changing at the falling edge; project row latch_margin
        (at least 100 ps)
-     - built; latch_margin 518 ps at tt and 1176 ps at ss (macro bench, schematic)
+     - built; latch_margin 554 ps (ff) to 1176 ps (ss), CI run, schematic
    * - DR2
      - tt: word line and sae both start at clk_d, so summing them counts access about 25% high and a
        model built that way misses the 15% row
@@ -39,7 +39,7 @@ DR12 was found here while sizing the bitcell. R2-1 comes from a second review of
      - Write the checkerboard upward, read each word and write its inverse upward, read the inverse
        downward
      - macro bench sequence; tests/test_replay.py replays each aliasing fault and expects 128 errors
-     - built; replay test passes, macro bench 0 errors at tt and ss
+     - built; replay test passes, macro bench 0 errors at every corner (CI run)
    * - DR4
      - The first read after a pass compares against held or power-up data, so a read that never
        fires passes
@@ -65,33 +65,33 @@ DR12 was found here while sizing the bitcell. R2-1 comes from a second review of
      - medium
      - Input pair 2.0/0.30 um; sense bench with 50 fixed-seed samples at sf and ss, both temperature ends
      - project row sense_offset (sigma at most 15 mV)
-     - built; offset sigma 10.4 to 11.3 mV, 50 samples
+     - built; offset sigma 8.2 to 9.5 mV, 50 samples (CI run)
    * - DR8
      - A read swings the bit line fully, not a few hundred millivolts, so the energy was misstated
      - low
      - Word line up for the high phase; power budget counts a full swing (155 uW); early word-line cut
        kept as the lever above 200 uW
      - power row
-     - built; the read word line falls once sae fires; 237 uW at tt
+     - built; the read word line falls once sae fires; 237 uW at tt (CI run)
    * - DR9
      - A 33-minute CI misses the 30-minute aim
      - medium
      - Core-minute table; the macro bench's maximum step controls its time
      - CI wall time, recorded in the README
-     - recorded in the README from the CI run
+     - CI took 1047 s on 8 cores; each macro run 863 to 954 s
    * - DR10
      - ss, -40 C: clk to far-end word line in 0.6 ns is out of reach (about 1.0 ns)
      - low
      - Budget 1.0 ns; the sense chain count follows from it
      - read bench prints wl_delay beside access and split
-     - built; latch_margin 518 ps at tt and 1176 ps at ss (macro bench, schematic)0
+     - built; 0.79 ns at ss, project row wl_delay (CI run)
    * - DR11
      - ff, 1.98 V, 105 C: a minimum pull-up leaks over 3 nA and the word-line drivers about 1 nA a bit;
        a symmetric cell left metastable reads as microamps
      - low
      - Budget cell 4 nA, periphery 1 nA; the hold bench writes every word before its idle window
      - hold_leakage stretch row
-     - built; latch_margin 518 ps at tt and 1176 ps at ss (macro bench, schematic)1
+     - built; 3.7 nA per bit at ff after the 0.18 um PMOS lengths (CI run)
    * - DR12
      - The locked mismatch rows take read SNM at fs and write trip at sf, reasoning from the corner
        names. In the kit's combined models, section sf lowers the NMOS threshold by 27 mV and raises
@@ -102,7 +102,7 @@ DR12 was found here while sizing the bitcell. R2-1 comes from a second review of
      - Project rows repeat the read SNM mismatch rows at sf and the write trip rows at fs, with their
        own mean minus 4 sigma goals; the locked rows stay as they are
      - project rows read_snm_mc_sf_* and write_trip_mc_fs_*
-     - built; latch_margin 518 ps at tt and 1176 ps at ss (macro bench, schematic)2
+     - built; project rows met on the schematic (CI run)
    * - R2-1
      - A March controller launching addr, we and din from rising-edge flops changes them about 0.3 ns
        after the edge at the fast corner, inside the macro's 1 ns input hold, so a write can take the

@@ -25,7 +25,21 @@ Zamline is a 16-word by 16-bit 6T SRAM line buffer for a CMOS image sensor, on S
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of this tree (`make check`, 1047 s wall on 8 cores; each of the five whole-macro runs took 863 to 954 s on one core). All are on the schematic netlists, since no block is drawn yet.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Checkerboard and inverse at 50 MHz, whole macro, every corner | 0 bit errors of 512 | 0 |
+| Read SNM, worst corner (sf, 105 C), 1.62 V | at least 160 mV | 326 mV |
+| Read SNM mean - 4 sigma, 200 samples, 1.62 V | at least 60 mV | 356 mV at fs, 268 mV at sf |
+| Write trip mean - 4 sigma, 200 samples, 1.62 V | at least 150 mV | 540 mV at sf, 333 mV at fs |
+| Bit-line split at sense enable, every corner | at least 100 mV | 455 mV (fs) |
+| Read access, clock edge to data valid | at most 4 ns | 1.72 ns (ss) |
+| Supply power, write and read alternating, 50 MHz, 1.8 V, 27 C | at most 250 uW | 237 uW |
+| Hold leakage per bit, ff, 1.98 V, 105 C (stretch) | at most 5 nA | 3.7 nA |
+| Model read access against the extracted column | within 15% | not built yet |
+
+The verdict of that run was SIGNOFF OPEN, with every failure on the pending list (the model, the March C- controller and its flow). The bitcell was sized by the search in `doc/window.md`. The textbook widths stay, the access device is 0.20 um long and the pull-up 0.18 um.
 
 The datasheet is in `doc/datasheet.md`, the bitcell sizing search in `doc/window.md`, the design review in `doc/design_review.rst` and the design failures met so far in `doc/failures.md`. Items not built or not met yet are listed in `signoff/pending`.
 
