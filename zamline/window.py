@@ -5,7 +5,6 @@
 
 import argparse
 import itertools
-import math
 import re
 import statistics
 import sys
