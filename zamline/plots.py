@@ -21,8 +21,7 @@ def butterfly():
     with tempfile.TemporaryDirectory(prefix="plot") as folder:
         deck = window.sized(window.bench_text("snm"), ())
         kit.run(f"* butterfly\n{kit.header('sf', 105, window.VDD)}{deck}\n.param vdd={window.VDD}\n.end\n", folder)
-        curve_q = snm.load_curve(Path(folder, "curve_q.txt"))
-        curve_qb = snm.load_curve(Path(folder, "curve_qb.txt"))
+        curve_q, curve_qb = snm.bench_curves(folder)
     first, second = snm.lobes(curve_q, curve_qb, window.VDD)
     figure, axes = plt.subplots(figsize=(4.5, 4.5))
     axes.plot(curve_q[1], curve_q[0], label="q inverter (qb forced)")

@@ -79,13 +79,19 @@ def read_snm(curve_q, curve_qb, vdd):
     return min(lobes(curve_q, curve_qb, vdd))
 
 
+def bench_curves(folder):
+    """The two half-cell curves that the snm bench writes in its run folder."""
+    folder = Path(folder)
+    return load_curve(folder / "curve_q.txt"), load_curve(folder / "curve_qb.txt")
+
+
 def main(argv):
     """Print read_snm in mV from the curves that the snm bench wrote in its run folder."""
     if len(argv) != 3:
         sys.exit("usage: python3 -m zamline.snm RUN_FOLDER VDD")
     folder, vdd = Path(argv[1]), float(argv[2])
     try:
-        first, second = lobes(load_curve(folder / "curve_q.txt"), load_curve(folder / "curve_qb.txt"), vdd)
+        first, second = lobes(*bench_curves(folder), vdd)
     except MeasurementError as error:
         sys.exit(f"Error: {error}")
     print(f"snm_lobe_q = {first * 1e3:.2f}")

@@ -92,19 +92,19 @@ def bench_text(name):
 
 
 def point(job):
-    """One simulation: (bench, sizes, process, temp, seed) -> figure in mV or uA."""
+    """One simulation: (bench, sizes, process, temp, seed) -> figure in mV, uA (read current) or nA (leakage)."""
     bench, sizes, process, temp, seed = job
     with tempfile.TemporaryDirectory(prefix="window") as folder:
+        if bench == "leakage":
+            log = kit.run(f"* leakage\n{kit.header(process, temp, 1.98)}{sized(LEAKAGE_DECK, sizes)}\n.end\n", folder)
+            return float(re.search(r"(?m)^-i\(vdd\).* = (\S+)", log)[1]) * 1e9
         header = kit.header(process, temp, VDD, seed)
         if bench == "read_current":
             log = kit.run(f"* read current\n{header}{sized(READ_CURRENT_DECK, sizes)}\n.end\n", folder)
             return float(re.search(r"-i\(vbl\) = (\S+)", log)[1]) * 1e6
-        if bench == "leakage":
-            log = kit.run(f"* leakage\n{kit.header(process, temp, 1.98)}{sized(LEAKAGE_DECK, sizes)}\n.end\n", folder)
-            return float(re.search(r"(?m)^-i\(vdd\).* = (\S+)", log)[1]) * 1e9
         kit.run(f"* {bench}\n{header}{sized(bench_text(bench), sizes)}\n.param vdd={VDD}\n.end\n", folder)
         if bench == "snm":
-            return 1e3 * snm.read_snm(snm.load_curve(Path(folder, "curve_q.txt")), snm.load_curve(Path(folder, "curve_qb.txt")), VDD)
+            return 1e3 * snm.read_snm(*snm.bench_curves(folder), VDD)
         time, values = snm.load_vectors(Path(folder, "ramp.txt"), 3)
         return 1e3 * writetrip.write_trip(time, *values.T)
 
