@@ -1,5 +1,13 @@
 PYTHON ?= python3
+VENV := build/venv
 CORES ?= $(shell nproc)
+
+# A whole-macro ngspice run holds about 2.5 GB, so the sign-off runs no more at once than memory allows.
+RUN_MB := 2500
+HEADROOM_MB := 6000
+MEMORY_MB := $(shell awk '/MemAvailable/ {print int($$2 / 1024)}' /proc/meminfo)
+MEMORY_JOBS := $(shell echo $$(( ($(MEMORY_MB) - $(HEADROOM_MB)) / $(RUN_MB) )))
+JOBS ?= $(shell j=$(MEMORY_JOBS); [ $$j -gt $(CORES) ] && j=$(CORES); [ $$j -lt 1 ] && j=1; echo $$j)
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
@@ -15,7 +23,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym zamline/netlist.py
 clean:
 	rm -rf build
 
-STIMULI := $(foreach name,macro read power hold,build/benches/$(name)_stimulus.spice)
+STIMULI := $(foreach name,macro read power hold timing,build/benches/$(name)_stimulus.spice)
 
 all: $(STIMULI)
 
@@ -28,14 +36,23 @@ build/benches/%_stimulus.spice: zamline/sequence.py
 window: $(NETLISTS)
 	$(PYTHON) -m zamline.window --samples 40 --jobs 6 > doc/window.md
 
+$(VENV)/bin/python: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 # Tests and sign-off of every configuration; only SIGNOFF PASS is signed off.
-check: all
-	$(PYTHON) -m pytest -q tests
+check: export PATH := $(abspath $(VENV))/bin:$(PATH)
+check: $(VENV)/bin/python all
+	python3 -m pytest -q tests
+	@echo "== $(CORES) cores, $(MEMORY_MB) MB available, $(JOBS) runs at once"
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config -j $(CORES) || true; } | tee build/signoff-$$name.txt; \
+	  started=$$(date +%s); \
+	  { signoff run $$config -j $(JOBS) || true; } | tee build/signoff-$$name.txt; \
+	  echo "== signoff run $$config: $$(( $$(date +%s) - started )) s"; \
 	  case "$$(tail -n 1 build/signoff-$$name.txt)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -44,3 +61,9 @@ check: all
 plots: $(NETLISTS)
 	signoff sim signoff/zamline.toml read --corner tt --out build/plots
 	$(PYTHON) -m zamline.plots build/plots/spec/read/tt
+
+.PHONY: crossings
+
+# Read bench over every process, supply and temperature, timing bench at its worst points, outside CI.
+crossings: all
+	$(PYTHON) -m zamline.crossings --jobs $(JOBS) > doc/crossings.md

@@ -5,37 +5,37 @@
 .include dut.spice
 
 * Output latches start at the inverse of the first read (0xAAAA), so a read that never fires is an error.
-.ic v(xdut.xcol0.xol.qob)=0 v(xdut.xcol1.xol.qo)=0 v(xdut.xcol2.xol.qob)=0 v(xdut.xcol3.xol.qo)=0
-+ v(xdut.xcol4.xol.qob)=0 v(xdut.xcol5.xol.qo)=0 v(xdut.xcol6.xol.qob)=0 v(xdut.xcol7.xol.qo)=0
-+ v(xdut.xcol8.xol.qob)=0 v(xdut.xcol9.xol.qo)=0 v(xdut.xcol10.xol.qob)=0 v(xdut.xcol11.xol.qo)=0
-+ v(xdut.xcol12.xol.qob)=0 v(xdut.xcol13.xol.qo)=0 v(xdut.xcol14.xol.qob)=0 v(xdut.xcol15.xol.qo)=0
+.ic v(xdut.xcore.xcol0.xol.qob)=0 v(xdut.xcore.xcol1.xol.qo)=0 v(xdut.xcore.xcol2.xol.qob)=0 v(xdut.xcore.xcol3.xol.qo)=0
++ v(xdut.xcore.xcol4.xol.qob)=0 v(xdut.xcore.xcol5.xol.qo)=0 v(xdut.xcore.xcol6.xol.qob)=0 v(xdut.xcore.xcol7.xol.qo)=0
++ v(xdut.xcore.xcol8.xol.qob)=0 v(xdut.xcore.xcol9.xol.qo)=0 v(xdut.xcore.xcol10.xol.qob)=0 v(xdut.xcore.xcol11.xol.qo)=0
++ v(xdut.xcore.xcol12.xol.qob)=0 v(xdut.xcore.xcol13.xol.qo)=0 v(xdut.xcore.xcol14.xol.qob)=0 v(xdut.xcore.xcol15.xol.qo)=0
 
 .tran 100p 1290n
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
-+ v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-+ v(xdut.wen) v(xdut.len)
++ v(xdut.xcore.wl0_15) v(xdut.xcore.wl1_15) v(xdut.xcore.wl2_15) v(xdut.xcore.wl3_15) v(xdut.xcore.wl4_15) v(xdut.xcore.wl5_15) v(xdut.xcore.wl6_15) v(xdut.xcore.wl7_15)
++ v(xdut.xcore.wl8_15) v(xdut.xcore.wl9_15) v(xdut.xcore.wl10_15) v(xdut.xcore.wl11_15) v(xdut.xcore.wl12_15) v(xdut.xcore.wl13_15) v(xdut.xcore.wl14_15) v(xdut.xcore.wl15_15)
++ v(xdut.xcore.wen) v(xdut.xcore.len) v(xdut.xcore.lenb)
 
 .control
 run
 wrdata dout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-let wlfar = v(xdut.wl0)
-let wlfar = (wlfar + v(xdut.wl1) + abs(wlfar - v(xdut.wl1))) / 2
-let wlfar = (wlfar + v(xdut.wl2) + abs(wlfar - v(xdut.wl2))) / 2
-let wlfar = (wlfar + v(xdut.wl3) + abs(wlfar - v(xdut.wl3))) / 2
-let wlfar = (wlfar + v(xdut.wl4) + abs(wlfar - v(xdut.wl4))) / 2
-let wlfar = (wlfar + v(xdut.wl5) + abs(wlfar - v(xdut.wl5))) / 2
-let wlfar = (wlfar + v(xdut.wl6) + abs(wlfar - v(xdut.wl6))) / 2
-let wlfar = (wlfar + v(xdut.wl7) + abs(wlfar - v(xdut.wl7))) / 2
-let wlfar = (wlfar + v(xdut.wl8) + abs(wlfar - v(xdut.wl8))) / 2
-let wlfar = (wlfar + v(xdut.wl9) + abs(wlfar - v(xdut.wl9))) / 2
-let wlfar = (wlfar + v(xdut.wl10) + abs(wlfar - v(xdut.wl10))) / 2
-let wlfar = (wlfar + v(xdut.wl11) + abs(wlfar - v(xdut.wl11))) / 2
-let wlfar = (wlfar + v(xdut.wl12) + abs(wlfar - v(xdut.wl12))) / 2
-let wlfar = (wlfar + v(xdut.wl13) + abs(wlfar - v(xdut.wl13))) / 2
-let wlfar = (wlfar + v(xdut.wl14) + abs(wlfar - v(xdut.wl14))) / 2
-let wlfar = (wlfar + v(xdut.wl15) + abs(wlfar - v(xdut.wl15))) / 2
-wrdata margin.txt wlfar v(xdut.wen) v(xdut.len)
+let wlfar = v(xdut.xcore.wl0_15)
+let wlfar = (wlfar + v(xdut.xcore.wl1_15) + abs(wlfar - v(xdut.xcore.wl1_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl2_15) + abs(wlfar - v(xdut.xcore.wl2_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl3_15) + abs(wlfar - v(xdut.xcore.wl3_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl4_15) + abs(wlfar - v(xdut.xcore.wl4_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl5_15) + abs(wlfar - v(xdut.xcore.wl5_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl6_15) + abs(wlfar - v(xdut.xcore.wl6_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl7_15) + abs(wlfar - v(xdut.xcore.wl7_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl8_15) + abs(wlfar - v(xdut.xcore.wl8_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl9_15) + abs(wlfar - v(xdut.xcore.wl9_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl10_15) + abs(wlfar - v(xdut.xcore.wl10_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl11_15) + abs(wlfar - v(xdut.xcore.wl11_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl12_15) + abs(wlfar - v(xdut.xcore.wl12_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl13_15) + abs(wlfar - v(xdut.xcore.wl13_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl14_15) + abs(wlfar - v(xdut.xcore.wl14_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl15_15) + abs(wlfar - v(xdut.xcore.wl15_15))) / 2
+wrdata margin.txt wlfar v(xdut.xcore.wen) v(xdut.xcore.len) v(xdut.xcore.lenb)
 .endc
 .end

@@ -1,11 +1,11 @@
-* read path: farthest word and column, both data values, dout toggling
+* read path: word 15 at column 15, farthest from the word-line driver, both data values, dout toggling
 .include ../build/benches/read_stimulus.spice
 .param vdd=1.8
 
 .include dut.spice
 
 * Column 15 reads 1 first, so its output latch starts at 0.
-.ic v(xdut.xcol15.xol.qo)=0
+.ic v(xdut.xcore.xcol15.xol.qo)=0
 
 .tran 100p 90n
 
@@ -13,16 +13,16 @@
 * The isolation PMOS turn off early in the sae edge, so the split is taken at sae 10%.
 .meas tran tclk1 when v(clk)='vdd/2' rise=2
 .meas tran tclk2 when v(clk)='vdd/2' rise=4
-.meas tran twl1 when v(xdut.wl15)='vdd/2' rise=2
-.meas tran twl2 when v(xdut.wl15)='vdd/2' rise=4
-.meas tran tsae1 when v(xdut.sae)='vdd/2' rise=1
-.meas tran tsae2 when v(xdut.sae)='vdd/2' rise=2
+.meas tran twl1 when v(xdut.xcore.wl15_15)='vdd/2' rise=2
+.meas tran twl2 when v(xdut.xcore.wl15_15)='vdd/2' rise=4
+.meas tran tsae1 when v(xdut.xcore.sae)='vdd/2' rise=1
+.meas tran tsae2 when v(xdut.xcore.sae)='vdd/2' rise=2
 .meas tran tout1 when v(dout15)='vdd/2' rise=1
 .meas tran tout2 when v(dout15)='vdd/2' fall=1
-.meas tran bl1 find v(xdut.xcol15.bl) when v(xdut.sae)='0.1 * vdd' rise=1
-.meas tran blb1 find v(xdut.xcol15.blb) when v(xdut.sae)='0.1 * vdd' rise=1
-.meas tran bl2 find v(xdut.xcol15.bl) when v(xdut.sae)='0.1 * vdd' rise=2
-.meas tran blb2 find v(xdut.xcol15.blb) when v(xdut.sae)='0.1 * vdd' rise=2
+.meas tran bl1 find v(xdut.xcore.xcol15.bl) when v(xdut.xcore.sae)='0.1 * vdd' rise=1
+.meas tran blb1 find v(xdut.xcore.xcol15.blb) when v(xdut.xcore.sae)='0.1 * vdd' rise=1
+.meas tran bl2 find v(xdut.xcore.xcol15.bl) when v(xdut.xcore.sae)='0.1 * vdd' rise=2
+.meas tran blb2 find v(xdut.xcore.xcol15.blb) when v(xdut.xcore.sae)='0.1 * vdd' rise=2
 
 * FIGURES
 .meas tran split param='min(bl1 - blb1, blb2 - bl2) * 1000'

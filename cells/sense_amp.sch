@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l17 lab=s}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=sb}
 C {lab_pin.sym} 20 430 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vss}
-T {input pair, 2.0/0.30 for about 7.5 mV sigma of Vt a device} 60 390 0 0 0.2 0.2 {}
+T {input pair, 2.0/0.30 for 6.2 mV sigma of Vt a device} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MINR L=0.30 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l21 lab=sb}
 C {lab_pin.sym} 580 400 0 0 {name=l22 lab=s}

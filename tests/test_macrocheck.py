@@ -47,26 +47,30 @@ def pwl(points, grid):
     return np.interp(grid, times, levels)
 
 
-def control_waveform(word_line_low=0.30 * NS, wen_low=0.35 * NS, opening=0.60 * NS, overrides=None):
-    """Time, far word line, wen and len for the macro sequence.
+def control_waveform(word_line_low=0.30 * NS, wen_low=0.35 * NS, opening=0.60 * NS, overrides=None, lead=0.0):
+    """Time, far word line, wen, len and lenb for the macro sequence.
 
     Offsets are from each falling edge: word line and wen cross 10% of vdd at theirs, len crosses
-    50% at `opening`. overrides maps a cycle to its own (word_line_low, wen_low, opening).
+    50% at `opening` and lenb at `opening - lead`. overrides maps a cycle to its own
+    (word_line_low, wen_low, opening).
     """
-    word_line, wen, latch = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, VDD)]
+    word_line, wen, latch, latch_b = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, VDD)], [(0.0, 0.0)]
     for index, cycle in enumerate(CYCLES):
         rise, fall = rising_edge(index), falling_edge(index)
         line_low, enable_low, open_at = (overrides or {}).get(index, (word_line_low, wen_low, opening))
         latch += [(rise + 0.15 * NS, VDD), (rise + 0.25 * NS, 0.0)]
         latch += [(fall + open_at - 50 * PS, 0.0), (fall + open_at + 50 * PS, VDD)]
+        latch_b += [(rise + 0.05 * NS, 0.0), (rise + 0.15 * NS, VDD)]
+        latch_b += [(fall + open_at - lead - 50 * PS, VDD), (fall + open_at - lead + 50 * PS, 0.0)]
         word_line += [(rise + 0.4 * NS, 0.0), (rise + 0.6 * NS, VDD), (fall + line_low - 180 * PS, VDD), (fall + line_low + 20 * PS, 0.0)]
         if cycle.we:
             wen += [(rise + 0.3 * NS, 0.0), (rise + 0.5 * NS, VDD), (fall + enable_low - 180 * PS, VDD), (fall + enable_low + 20 * PS, 0.0)]
     stop = falling_edge(len(CYCLES) - 1) + 5 * NS
-    for signal in (word_line, wen, latch):
+    signals = (word_line, wen, latch, latch_b)
+    for signal in signals:
         signal.append((stop, signal[-1][1]))
-    grid = np.unique([time for signal in (word_line, wen, latch) for time, _ in signal])
-    return grid, pwl(word_line, grid), pwl(wen, grid), pwl(latch, grid)
+    grid = np.unique([time for signal in signals for time, _ in signal])
+    return (grid, *(pwl(signal, grid) for signal in signals))
 
 
 def margins(*waveform):
@@ -153,24 +157,36 @@ def test_latches_opening_in_the_high_phase():
     assert margins(*control_waveform(overrides=overrides)).min() == pytest.approx(-5.35 * NS, abs=0.1 * PS)
 
 
+@pytest.mark.parametrize("lead, least", [(0.1 * NS, 150 * PS), (-0.1 * NS, 250 * PS)])
+def test_margin_counts_to_the_earlier_of_lenb_and_len(lead, least):
+    assert margins(*control_waveform(lead=lead)).min() == pytest.approx(least, abs=0.1 * PS)
+
+
 def test_no_active_edge_fails():
-    time, word_line, wen, latch = control_waveform()
+    time, word_line, wen, latch, latch_b = control_waveform()
     with pytest.raises(MeasurementError, match="no falling edge"):
-        margins(time, 0 * word_line, 0 * wen, latch)
+        margins(time, 0 * word_line, 0 * wen, latch, latch_b)
 
 
 def test_latches_that_never_open_fail():
-    time, word_line, wen, latch = control_waveform()
+    time, word_line, wen, latch, latch_b = control_waveform()
     latch = np.where(time > rising_edge(30), 0.0, latch)
     with pytest.raises(MeasurementError, match="len does not rise"):
-        margins(time, word_line, wen, latch)
+        margins(time, word_line, wen, latch, latch_b)
+
+
+def test_lenb_that_never_falls_fails():
+    time, word_line, wen, latch, latch_b = control_waveform()
+    latch_b = np.where(time > rising_edge(30), VDD, latch_b)
+    with pytest.raises(MeasurementError, match="lenb does not fall"):
+        margins(time, word_line, wen, latch, latch_b)
 
 
 def test_word_line_left_up_fails():
-    time, word_line, wen, latch = control_waveform()
+    time, word_line, wen, latch, latch_b = control_waveform()
     word_line = np.where(time > rising_edge(40) + NS, VDD, word_line)
     with pytest.raises(MeasurementError):
-        margins(time, word_line, wen, latch)
+        margins(time, word_line, wen, latch, latch_b)
 
 
 # COMMAND LINE

@@ -1,9 +1,13 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from zamline.sequence import Cycle, checkerboard, expected_reads, inverse, macro_cycles, main, write_stimulus
+from zamline.sequence import (
+    ALL_ONES, EDGE, Cycle, checkerboard, expected_reads, inverse, macro_cycles, main, power_cycles, rising_edge,
+    timing_cycles, write_stimulus,
+)
 
 VDD = 1.8
 
@@ -35,6 +39,47 @@ def test_reads_drive_the_inverse_of_what_they_expect():
     cycles = macro_cycles()
     for index, word in expected_reads(cycles):
         assert cycles[index].data == inverse(word)
+
+
+# POWER SEQUENCE
+WARM_UP = 4
+
+
+def test_power_sequence_alternates_write_and_read():
+    measured = power_cycles()[WARM_UP:]
+    assert len(measured) == 8
+    assert [cycle.we for cycle in measured] == [1, 0] * 4
+    assert all(read.address == write.address for write, read in zip(measured[0::2], measured[1::2]))
+
+
+def test_power_writes_flip_every_cell_they_write():
+    cycles = power_cycles()
+    memory = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.we:
+            if index >= WARM_UP:
+                assert memory[cycle.address] ^ cycle.data == ALL_ONES
+            memory[cycle.address] = cycle.data
+
+
+def test_power_reads_toggle_every_dout_bit():
+    reads = expected_reads(power_cycles())
+    assert reads[0][0] < WARM_UP
+    words = [word for _, word in reads]
+    assert len(words) == 5
+    assert all(previous ^ word == ALL_ONES for previous, word in zip(words, words[1:]))
+
+
+def test_power_warm_up_leaves_consecutive_words_inverse():
+    memory = {cycle.address: cycle.data for cycle in power_cycles()[:WARM_UP] if cycle.we}
+    assert memory[0] ^ memory[1] == ALL_ONES and memory[1] ^ memory[2] == ALL_ONES
+
+
+def test_power_bench_averages_the_measured_cycles():
+    deck = (Path(__file__).parent.parent / "benches/power.sp").read_text()
+    start, stop = (float(value) * 1e-9 for value in re.search(r"from=(\S+)n to=(\S+)n", deck).groups())
+    assert start == pytest.approx(rising_edge(WARM_UP) - 10e-9)
+    assert stop == pytest.approx(rising_edge(len(power_cycles()) - 1) + 10e-9)
 
 
 def test_read_before_write_is_refused():
@@ -119,3 +164,43 @@ def test_out_of_range_cycle_is_refused(tmp_path):
 def test_command_line(tmp_path):
     main(["sequence", "macro", str(tmp_path / "macro.spice")])
     assert (tmp_path / "macro.spice").read_text().count(" PWL(") == 22
+
+
+# SETUP AND HOLD WINDOW
+@pytest.fixture
+def windowed(tmp_path):
+    path = tmp_path / "timing.spice"
+    write_stimulus(timing_cycles(), path, window=True)
+    return sources(path)[0]
+
+
+def full_level(points, time):
+    value = level(points, time)
+    assert value == pytest.approx(0, abs=1e-6) or value == pytest.approx(VDD, abs=1e-6)
+    return int(value > VDD / 2)
+
+
+def cycle_inputs(points, time):
+    we = full_level(points["we"], time)
+    address = sum(full_level(points[f"a{bit}"], time) << bit for bit in range(4))
+    data = sum(full_level(points[f"din{bit}"], time) << bit for bit in range(16))
+    return we, address, data
+
+
+def test_timing_inputs_hold_only_in_the_window(windowed):
+    for index, cycle in enumerate(timing_cycles()):
+        edge = rising_edge(index)
+        for time in (edge - 2e-9, edge, edge + 1e-9):
+            assert cycle_inputs(windowed, time) == (cycle.we, cycle.address, cycle.data)
+        for time in (edge - 2e-9 - EDGE - 1e-12, edge + 1e-9 + EDGE + 1e-12, edge + 10e-9 - EDGE, edge - 10e-9 + EDGE):
+            assert cycle_inputs(windowed, time) == (1 - cycle.we, 15 - cycle.address, inverse(cycle.data))
+
+
+def test_timing_sequence_reads_back_distinct_words():
+    cycles = timing_cycles()
+    assert len(cycles) <= 12
+    reads = expected_reads(cycles)
+    assert len(reads) == len(cycles) // 2
+    assert len({word for _, word in reads}) == len(reads)
+    addresses = {cycle.address for cycle in cycles}
+    assert all(15 - address in addresses for address in addresses)

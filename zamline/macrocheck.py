@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zamline.sequence import BITS, PERIOD, expected_reads, falling_edge, macro_cycles, rising_edge
+from zamline.sequence import BITS, PERIOD, SEQUENCES, expected_reads, falling_edge, rising_edge
 from zamline.snm import MeasurementError, load_vectors
 
 SAMPLE_DELAY = 9e-9  # after the rising edge, 1 ns before the falling one
@@ -59,18 +59,19 @@ def _crossings(time, signal, level, mask):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def latch_margins(time, word_line, write_enable, latch_enable, cycles, vdd):
+def latch_margins(time, word_line, write_enable, latch_enable, latch_enable_b, cycles, vdd):
     """Per active cycle, the time from word line and wen both below LOW_LEVEL to the latches opening.
 
     A cycle counts as active when the far word line or wen rose above vdd/2 in its high phase. The
-    latches open where len first rises through vdd/2. Negative means that they opened while a
-    word line or wen was still up.
+    latches open where len first rises or lenb first falls through vdd/2, whichever is earlier.
+    Negative means that they opened while a word line or wen was still up.
     """
     last_fall = falling_edge(len(cycles) - 1)
     if time[-1] < last_fall:
         raise MeasurementError(f"the run ends at {time[-1] * 1e9:.3f} ns, before the last falling edge at {last_fall * 1e9:.3f} ns")
     active = np.maximum(word_line, write_enable)
-    all_openings = upward_crossings(time, latch_enable, vdd / 2)
+    openings_n = upward_crossings(time, latch_enable, vdd / 2)
+    openings_p = downward_crossings(time, latch_enable_b, vdd / 2)
     margins = []
     for index in range(len(cycles)):
         rise, fall = rising_edge(index), falling_edge(index)
@@ -79,10 +80,12 @@ def latch_margins(time, word_line, write_enable, latch_enable, cycles, vdd):
             continue
 
         # Search from the rising edge, so latches that open during the high phase give a negative margin.
-        openings = all_openings[(all_openings > rise) & (all_openings < fall + PERIOD / 2)]
-        if openings.size == 0:
-            raise MeasurementError(f"len does not rise between the rising edge at {rise * 1e9:.3f} ns and half a period after the falling edge")
-        opening = openings[0]
+        opening = None
+        for name, all_openings in (("len does not rise", openings_n), ("lenb does not fall", openings_p)):
+            openings = all_openings[(all_openings > rise) & (all_openings < fall + PERIOD / 2)]
+            if openings.size == 0:
+                raise MeasurementError(f"{name} between the rising edge at {rise * 1e9:.3f} ns and half a period after the falling edge")
+            opening = openings[0] if opening is None else min(opening, openings[0])
 
         # The word line or wen may still be up when len rises, so look on to the next rising edge.
         window = (time > rise) & (time < rise + PERIOD)
@@ -98,14 +101,14 @@ def latch_margins(time, word_line, write_enable, latch_enable, cycles, vdd):
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: python3 -m zamline.macrocheck RUN_FOLDER VDD")
+    if len(argv) not in (3, 4) or (len(argv) == 4 and argv[3] not in SEQUENCES):
+        sys.exit(f"usage: python3 -m zamline.macrocheck RUN_FOLDER VDD [{'|'.join(SEQUENCES)}]")
     folder, vdd = Path(argv[1]), float(argv[2])
-    cycles = macro_cycles()
+    cycles = SEQUENCES[argv[3] if len(argv) == 4 else "macro"]()
     try:
         time, dout = load_transient(folder / "dout.txt", BITS)
         errors = bit_errors(time, dout, cycles, vdd)
-        time, margin_vectors = load_transient(folder / "margin.txt", 3)
+        time, margin_vectors = load_transient(folder / "margin.txt", 4)
         margin = latch_margins(time, *margin_vectors.T, cycles, vdd).min()
     except MeasurementError as error:
         sys.exit(f"Error: {error}")

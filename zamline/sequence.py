@@ -12,6 +12,12 @@ EDGE = 150e-12
 SOURCE_RESISTANCE = 200
 SETTLE = 5e-9  # after the last falling edge, so the latch margin of the last cycle is seen
 ALL_ONES = (1 << BITS) - 1
+POWER_WORDS = 3
+POWER_CYCLES = 8  # measured, after the warm-up
+SETUP = 2e-9
+HOLD = 1e-9
+TIMING_WORDS = [0, 15, 5, 10, 6, 9]
+TIMING_DATA = [0x3C5A, 0xC3A5, 0x0FF0, 0xF00F, 0x6699, 0x9966]
 
 
 class Cycle(NamedTuple):
@@ -107,11 +113,14 @@ def source_lines(node, points):
     return lines
 
 
-def write_stimulus(cycles, path):
+def write_stimulus(cycles, path, window=False):
     """Write every input source of the cycles to one include file and return the stop time in seconds.
 
     Inputs change at the falling edges, so cycle k's inputs are set half a period before its
-    rising edge. The file sets tstop, also as a control-section vector.
+    rising edge. With window, each input holds cycle k's level only from SETUP before to HOLD
+    after its rising edge, edges included, and its inverse from the falling edge before to the
+    falling edge after, outside that window. The file sets tstop,
+    also as a control-section vector.
     """
     cycles = [Cycle(*cycle) for cycle in cycles]
     if not cycles:
@@ -131,8 +140,16 @@ def write_stimulus(cycles, path):
 
     # INPUTS
     for node, levels in input_levels(cycles).items():
-        changes = [(rising_edge(index) - PERIOD / 2, level) for index, level in enumerate(levels)]
-        lines += source_lines(node, pwl_points(levels[0], changes[1:]))
+        if window:
+            changes = []
+            for index, level in enumerate(levels):
+                changes.append((rising_edge(index) - PERIOD / 2, 1 - level))
+                changes.append((rising_edge(index) - SETUP - EDGE / 2, level))
+                changes.append((rising_edge(index) + HOLD + EDGE / 2, 1 - level))
+            lines += source_lines(node, pwl_points(1 - levels[0], changes))
+        else:
+            changes = [(rising_edge(index) - PERIOD / 2, level) for index, level in enumerate(levels)]
+            lines += source_lines(node, pwl_points(levels[0], changes[1:]))
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
@@ -146,11 +163,32 @@ def read_cycles():
 
 
 def power_cycles():
-    """Two warm-up cycles, then writes and reads alternating over four words with inverse data."""
-    cycles = []
-    for word in range(5):
-        data = checkerboard(word) if word % 2 else inverse(checkerboard(word))
-        cycles += [Cycle(1, word, data), Cycle(0, word, inverse(data))]
+    """Four warm-up cycles, then eight of write and read alternating over words 0 to 2.
+
+    The warm-up leaves consecutive words holding inverse checkerboards and dout holding word 2.
+    Cycling over an odd number of words, every write then flips every cell that it writes, and
+    every read returns the inverse of the read before it.
+    """
+    memory = {word: checkerboard(word) for word in range(POWER_WORDS)}
+    cycles = [Cycle(1, word, data) for word, data in memory.items()]
+    cycles.append(Cycle(0, POWER_WORDS - 1, inverse(memory[POWER_WORDS - 1])))
+    for step in range(POWER_CYCLES // 2):
+        word = step % POWER_WORDS
+        memory[word] = inverse(memory[word])
+        cycles += [Cycle(1, word, memory[word]), Cycle(0, word, inverse(memory[word]))]
+    return cycles
+
+
+def timing_cycles():
+    """Six words written and read back, each pair of addresses the inverse of each other.
+
+    Outside the setup and hold window every input takes its inverse, so a latch that takes the
+    address too late writes or reads the inverse word, and one that takes we too late turns a
+    write into a read or the reverse. Every word holds different data.
+    """
+    writes = list(zip(TIMING_WORDS, TIMING_DATA))
+    cycles = [Cycle(1, word, data) for word, data in writes]
+    cycles += [Cycle(0, word, inverse(data)) for word, data in writes]
     return cycles
 
 
@@ -159,13 +197,20 @@ def hold_cycles():
     return [Cycle(1, word, checkerboard(word)) for word in range(WORDS)]
 
 
-SEQUENCES = {"macro": macro_cycles, "read": read_cycles, "power": power_cycles, "hold": hold_cycles}
+SEQUENCES = {
+    "macro": macro_cycles,
+    "read": read_cycles,
+    "power": power_cycles,
+    "hold": hold_cycles,
+    "timing": timing_cycles,
+}
+WINDOWED = {"timing"}
 
 
 def main(argv):
     if len(argv) != 3 or argv[1] not in SEQUENCES:
         sys.exit(f"usage: python3 -m zamline.sequence {{{','.join(SEQUENCES)}}} OUT.spice")
-    write_stimulus(SEQUENCES[argv[1]](), argv[2])
+    write_stimulus(SEQUENCES[argv[1]](), argv[2], window=argv[1] in WINDOWED)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,30 @@
+* setup and hold: inputs valid only from 2 ns before to 1 ns after each rising edge
+.include ../build/benches/timing_stimulus.spice
+.param vdd=1.8
+
+.include dut.spice
+
+* Output latches start at the inverse of the first read, 0xC3A5.
+.ic v(xdut.xcore.xcol0.xol.qob)=0 v(xdut.xcore.xcol1.xol.qo)=0 v(xdut.xcore.xcol2.xol.qob)=0 v(xdut.xcore.xcol3.xol.qo)=0
++ v(xdut.xcore.xcol4.xol.qo)=0 v(xdut.xcore.xcol5.xol.qob)=0 v(xdut.xcore.xcol6.xol.qo)=0 v(xdut.xcore.xcol7.xol.qob)=0
++ v(xdut.xcore.xcol8.xol.qob)=0 v(xdut.xcore.xcol9.xol.qob)=0 v(xdut.xcore.xcol10.xol.qo)=0 v(xdut.xcore.xcol11.xol.qo)=0
++ v(xdut.xcore.xcol12.xol.qo)=0 v(xdut.xcore.xcol13.xol.qo)=0 v(xdut.xcore.xcol14.xol.qob)=0 v(xdut.xcore.xcol15.xol.qob)=0
+
+.tran 100p 245n
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xdut.xcore.wl0_15) v(xdut.xcore.wl15_15) v(xdut.xcore.wl5_15) v(xdut.xcore.wl10_15) v(xdut.xcore.wl6_15) v(xdut.xcore.wl9_15)
++ v(xdut.xcore.wen) v(xdut.xcore.len) v(xdut.xcore.lenb)
+
+.control
+run
+wrdata dout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+let wlfar = v(xdut.xcore.wl0_15)
+let wlfar = (wlfar + v(xdut.xcore.wl15_15) + abs(wlfar - v(xdut.xcore.wl15_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl5_15) + abs(wlfar - v(xdut.xcore.wl5_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl10_15) + abs(wlfar - v(xdut.xcore.wl10_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl6_15) + abs(wlfar - v(xdut.xcore.wl6_15))) / 2
+let wlfar = (wlfar + v(xdut.xcore.wl9_15) + abs(wlfar - v(xdut.xcore.wl9_15))) / 2
+wrdata margin.txt wlfar v(xdut.xcore.wen) v(xdut.xcore.len) v(xdut.xcore.lenb)
+.endc
+.end

@@ -1,0 +1,90 @@
+"""Read bench at every crossing of process, supply and temperature, and the timing bench at its worst points.
+
+    python3 -m zamline.crossings [--jobs N] > doc/crossings.md
+"""
+
+import argparse
+import csv
+import itertools
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/zamline.toml"
+OUT = ROOT / "build/crossings"
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+SUPPLIES = [1.62, 1.8, 1.98]
+TEMPERATURES = [-40, 27, 105]
+READ_ROWS = ["split", "read_access", "wl_delay"]
+
+# Slow and cold, slow and hot, fast and cold at high supply, fast and hot at low supply.
+TIMING_POINTS = [("ss", 1.62, -40), ("ss", 1.62, 105), ("ff", 1.98, -40), ("ff", 1.62, 105)]
+
+
+def run(bench, process, vdd, temp):
+    """Figures of one run by row name, or the reason it gave none."""
+    folder = OUT / f"{bench}_{process}_{vdd}_{temp}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", process, "--samples", "0",
+               "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(folder)]
+    started = time.time()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.time() - started
+    values = folder / "spec/values.csv"
+    if result.returncode != 0 or not values.exists():
+        lines = (result.stdout + result.stderr).strip().splitlines()
+        return {}, f"run failed: {lines[-1] if lines else 'no output'}", seconds
+    with values.open() as handle:
+        figures = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
+    return figures, "", seconds
+
+
+def table(title, rows, results, limits):
+    out = [f"## {title}", "", "| Process | vdd (V) | temp (C) | " + " | ".join(rows) + " | Result |",
+           "|---|---|---|" + "---|" * len(rows) + "---|"]
+    for (process, vdd, temp), (figures, failure, _) in results:
+        cells = [f"{figures[row]:.4g}" if row in figures else "none" for row in rows]
+        misses = [row for row in rows if row in figures and not limits[row](figures[row])]
+        missing = [row for row in rows if row not in figures]
+        verdict = failure or ("missed: " + ", ".join(misses) if misses else "") or (
+            "no figure: " + ", ".join(missing) if missing else "met")
+        out.append(f"| {process} | {vdd} | {temp} | " + " | ".join(cells) + f" | {verdict} |")
+    return out + [""]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=6)
+    options = parser.parse_args(argv)
+
+    read_points = list(itertools.product(PROCESSES, SUPPLIES, TEMPERATURES))
+    jobs = [("read", *point) for point in read_points] + [("timing", *point) for point in TIMING_POINTS]
+    with ThreadPoolExecutor(options.jobs) as pool:
+        results = list(pool.map(lambda job: run(*job), jobs))
+    reads = list(zip(read_points, results[:len(read_points)]))
+    timings = list(zip(TIMING_POINTS, results[len(read_points):]))
+
+    limits = {
+        "split": lambda value: value >= 100,
+        "read_access": lambda value: value <= 4,
+        "wl_delay": lambda value: value <= 1.0,
+        "setup_hold": lambda value: value == 0,
+    }
+    hours = sum(seconds for _, _, seconds in results) / 3600
+    out = ["# Crossings", "",
+           "The read bench ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the",
+           "timing bench at the four points where setup or hold is most at risk. Every run is on the",
+           "schematic netlists except where the configuration gives a block's layout, as in CI. Limits are",
+           "the specification's (split at least 100 mV, access at most 4 ns) and the project's (word line",
+           "at most 1 ns, setup and hold errors 0).", "",
+           f"Made by `make crossings` (`python3 -m zamline.crossings --jobs {options.jobs}`), "
+           f"{len(jobs)} runs, {hours:.1f} core-hours.", ""]
+    out += table("Read bench", READ_ROWS, reads, limits)
+    out += table("Timing bench", ["setup_hold"], timings, limits)
+    print("\n".join(out))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -27,7 +27,7 @@ The sae gate rises while the discharging bit line falls, so the isolation PMOS c
 The first macro checker read a `margin.txt` cut at a line boundary and reported the margin of the cycles it held. It now requires the file to reach the last falling edge, and a test covers it.
 
 ## Supply power over the limit
-The first whole macro drew 333 uW at tt (`signoff sim signoff/zamline.toml power`, schematic) against the specification's 250 uW. Supplies split by block showed the output latches taking 123 uW: their s and sb inverters sat on the slow recovery of s and sb through the isolation PMOS after every access and drew crowbar current. Their pull-ups now pass through a PMOS on the local sae complement, and an NMOS on it holds their outputs low, so they are off while sae is low (output latches 36 uW, macro 247 uW). Wire loads on the latch enables then brought it to 250.3 uW. Two more cuts followed: the read word line now falls once the sense amplifier fires (sae_n low), so a read no longer discharges its bit line fully, and the precharge devices went from 0.84 to 0.5 um. The macro is at 234 uW.
+The first whole macro drew 333 uW at tt (`signoff sim signoff/zamline.toml power`, schematic) against the specification's 250 uW. Supplies split by block showed the output latches taking 123 uW: their s and sb inverters sat on the slow recovery of s and sb through the isolation PMOS after every access and drew crowbar current. Their pull-ups now pass through a PMOS on the local sae complement, and an NMOS on it holds their outputs low, so they are off while sae is low (output latches 36 uW, macro 247 uW). Wire loads on the latch enables then brought it to 250.3 uW. Two more cuts followed: the read word line now falls once the sense amplifier fires (sae_n low), so a read no longer discharges its bit line fully, and the precharge devices went from 0.84 to 0.5 um. The macro drew 237 uW in the CI run of the first landing (schematic, tt), on a bench that, as found later, wrote 0x5555 to every word.
 
 ## Leaking PMOS at ff 105 C
 A 0.15 um pfet_01v8 that is off leaks about 19 nA per um at ff, 1.98 V, 105 C. The first idle periphery drew 10.7 uA (42 nA per bit), and the bitcell's 0.42/0.15 um pull-up alone leaked 8 nA. The logic PMOS went to 0.18 um, with the timed pull-ups about 30% wider, and the sizing search moved the bitcell pull-up to 0.18 um (1.7 nA).
