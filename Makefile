@@ -30,6 +30,23 @@ all: $(STIMULI)
 build/benches/%_stimulus.spice: zamline/sequence.py
 	$(PYTHON) -m zamline.sequence $* $@
 
+# LAYOUT
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+.PHONY: layouts
+
+all: layouts
+
+layouts: $(LAYOUTS)
+
+# Magic exits with status 0 when its script fails, so the rule also checks that the GDS was written.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/$*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -s $@
+
 .PHONY: window
 
 # Sizing search of the bitcell, outside CI (about 30 core-minutes).
