@@ -11,7 +11,7 @@ JOBS ?= $(shell j=$(MEMORY_JOBS); [ $$j -gt $(CORES) ] && j=$(CORES); [ $$j -lt 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
-.PHONY: all netlists check plots clean
+.PHONY: all netlists check plots pictures clean
 
 all: netlists
 
@@ -24,6 +24,14 @@ clean:
 	rm -rf build
 
 STIMULI := $(foreach name,macro read power hold timing,build/benches/$(name)_stimulus.spice)
+
+all: spice/zamline.spice spice/decoder.spice
+
+spice/zamline.spice: spice/zamline.py
+	$(PYTHON) spice/zamline.py $@
+
+spice/decoder.spice: spice/decoder.py
+	$(PYTHON) spice/decoder.py $@
 
 all: $(STIMULI)
 
@@ -40,6 +48,9 @@ all: layouts
 
 layouts: $(LAYOUTS)
 
+# The column reads its leaves from build/layout.
+build/layout/column.gds: $(foreach leaf,bitcell precharge write_driver sense_amp out_latch,build/layout/$(leaf).gds)
+
 # Magic exits with status 0 when its script fails, so the rule also checks that the GDS was written.
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
@@ -49,9 +60,12 @@ build/layout/%.gds: layout/%.tcl
 
 .PHONY: window
 
-# Sizing search of the bitcell, outside CI (about 30 core-minutes).
-window: $(NETLISTS)
-	$(PYTHON) -m zamline.window --samples 40 --jobs 6 > doc/window.md
+# Sizing search of the bitcell, outside CI (about 70 core-minutes).
+# The note is written aside and moved, so a failed search leaves the old one in place.
+window: export PATH := $(abspath $(VENV))/bin:$(PATH)
+window: $(VENV)/bin/python $(NETLISTS)
+	python3 -m zamline.window --samples 40 --jobs 6 > build/window.md
+	mv build/window.md doc/window.md
 
 $(VENV)/bin/python: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -69,15 +83,27 @@ check: $(VENV)/bin/python all
 	  name=$$(basename $$config .toml); \
 	  started=$$(date +%s); \
 	  { signoff run $$config -j $(JOBS) || true; } | tee build/signoff-$$name.txt; \
-	  echo "== signoff run $$config: $$(( $$(date +%s) - started )) s"; \
+	  echo "== signoff run $$config: $$(( $$(date +%s) - started )) s; simulations of a minute or more:"; \
+	  python3 -m zamline.runtimes build/signoff/$$name --over 60; \
 	  case "$$(tail -n 1 build/signoff-$$name.txt)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Datasheet plots from a read bench run at tt.
-plots: $(NETLISTS)
-	signoff sim signoff/zamline.toml read --corner tt --out build/plots
-	$(PYTHON) -m zamline.plots build/plots/spec/read/tt
+# Datasheet plots from the run folders of the snm bench at its worst corner and the read bench at tt.
+plots: export PATH := $(abspath $(VENV))/bin:$(PATH)
+plots: $(VENV)/bin/python all
+	signoff sim signoff/zamline.toml snm --corner sf --at vdd=1.62 --at temp=105 --samples 0 --out build/plots/snm
+	signoff sim signoff/zamline.toml read --corner tt --samples 0 --out build/plots/read
+	python3 -m zamline.plots build/plots/snm/spec/snm/sf_temp_105.0_vdd_1.62 build/plots/read/spec/read/tt
+
+# Layout pictures for the notes, with the column cut into four pieces side by side.
+pictures: doc/bitcell.png doc/column.png
+
+doc/bitcell.png: build/layout/bitcell.gds zamline/layout_plot.py
+	$(PYTHON) -m zamline.layout_plot $< bitcell $@
+
+doc/column.png: build/layout/column.gds zamline/layout_plot.py
+	$(PYTHON) -m zamline.layout_plot $< column $@ --slices 4 --scale 25
 
 .PHONY: crossings
 

@@ -1,5 +1,13 @@
 * macro under test, its supply and its dout loads
 .include ../spice/zamline.spice
+
+* LOGIC LEAVES
+* A configuration that lists these as cells supplies its own copies in their place.
+.include ../build/cells/inv.spice
+.include ../build/cells/nand2.spice
+.include ../build/cells/nand3.spice
+.include ../build/cells/nor2.spice
+.include ../build/cells/dlatch.spice
 vdd vdd 0 {vdd}
 xdut clk we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15

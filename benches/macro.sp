@@ -5,10 +5,11 @@
 .include dut.spice
 
 * Output latches start at the inverse of the first read (0xAAAA), so a read that never fires is an error.
-.ic v(xdut.xcore.xcol0.xol.qob)=0 v(xdut.xcore.xcol1.xol.qo)=0 v(xdut.xcore.xcol2.xol.qob)=0 v(xdut.xcore.xcol3.xol.qo)=0
-+ v(xdut.xcore.xcol4.xol.qob)=0 v(xdut.xcore.xcol5.xol.qo)=0 v(xdut.xcore.xcol6.xol.qob)=0 v(xdut.xcore.xcol7.xol.qo)=0
-+ v(xdut.xcore.xcol8.xol.qob)=0 v(xdut.xcore.xcol9.xol.qo)=0 v(xdut.xcore.xcol10.xol.qob)=0 v(xdut.xcore.xcol11.xol.qo)=0
-+ v(xdut.xcore.xcol12.xol.qob)=0 v(xdut.xcore.xcol13.xol.qo)=0 v(xdut.xcore.xcol14.xol.qob)=0 v(xdut.xcore.xcol15.xol.qo)=0
+* The latch nodes carry the extracted column's flat names (xol_qo), which a schematic run lacks.
+.ic v(xdut.xcore.xcol0.xol_qob)=0 v(xdut.xcore.xcol1.xol_qo)=0 v(xdut.xcore.xcol2.xol_qob)=0 v(xdut.xcore.xcol3.xol_qo)=0
++ v(xdut.xcore.xcol4.xol_qob)=0 v(xdut.xcore.xcol5.xol_qo)=0 v(xdut.xcore.xcol6.xol_qob)=0 v(xdut.xcore.xcol7.xol_qo)=0
++ v(xdut.xcore.xcol8.xol_qob)=0 v(xdut.xcore.xcol9.xol_qo)=0 v(xdut.xcore.xcol10.xol_qob)=0 v(xdut.xcore.xcol11.xol_qo)=0
++ v(xdut.xcore.xcol12.xol_qob)=0 v(xdut.xcore.xcol13.xol_qo)=0 v(xdut.xcore.xcol14.xol_qob)=0 v(xdut.xcore.xcol15.xol_qo)=0
 
 .tran 100p 1290n
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -5,7 +5,8 @@
 .include dut.spice
 
 * Column 15 reads 1 first, so its output latch starts at 0.
-.ic v(xdut.xcore.xcol15.xol.qo)=0
+* The latch nodes carry the extracted column's flat names (xol_qo), which a schematic run lacks.
+.ic v(xdut.xcore.xcol15.xol_qo)=0
 
 .tran 100p 90n
 
@@ -29,4 +30,14 @@
 .meas tran access param='max(tout1 - tclk1, tout2 - tclk2) * 1e9'
 .meas tran wl_delay param='max(twl1 - tclk1, twl2 - tclk2) * 1e9'
 .meas tran sae_delay param='max(tsae1 - tclk1, tsae2 - tclk2) * 1e9'
+
+* WAVEFORMS FOR THE PLOTS
+* In batch mode ngspice runs the .tran again after a .control section that calls run, and the
+* second pass fails the param measures, so the section ends with quit.
+.control
+run
+linearize v(clk) v(xdut.xcore.wl15_15) v(xdut.xcore.sae) v(xdut.xcore.xcol15.bl) v(xdut.xcore.xcol15.blb) v(dout15)
+wrdata read_waves.txt v(clk) v(xdut.xcore.wl15_15) v(xdut.xcore.sae) v(xdut.xcore.xcol15.bl) v(xdut.xcore.xcol15.blb) v(dout15)
+quit
+.endc
 .end

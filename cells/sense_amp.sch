@@ -48,7 +48,7 @@ C {lab_pin.sym} 580 400 0 0 {name=l22 lab=s}
 C {lab_pin.sym} 620 430 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 620 400 0 1 {name=l24 lab=vss}
 T {mirror of MINL} 660 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MTAIL L=0.15 W=4.0 nf=1 mult=1 ad="'4.0*0.29'" pd="'2*(4.0+0.29)'" as="'4.0*0.29'" ps="'2*(4.0+0.29)'" nrd="'0.29/4.0'" nrs="'0.29/4.0'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MTAIL L=0.15 W=2.0 nf=1 mult=1 ad="'2.0*0.29'" pd="'2*(2.0+0.29)'" as="'2.0*0.29'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 280 600 0 0 {name=l26 lab=sae}
 C {lab_pin.sym} 320 630 0 1 {name=l27 lab=vss}

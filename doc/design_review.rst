@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it. Each finding is
 below with its failing case, its severity, the fix taken into the design, the row or test that
 covers it, and its state in this tree. Findings DR1 to DR11 come from the first review of the plan.
-DR12 was found here while sizing the bitcell. R2-1 comes from a second review of the plan.
+DR12 was found here while sizing the bitcell. R2-1 comes from a second review of the plan. DR13 to
+DR21 come from the review of the first whole macro. P1 is the review of the power cuts of this tree.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +81,7 @@ DR12 was found here while sizing the bitcell. R2-1 comes from a second review of
      - CI wall time, recorded in the README
      - CI took 1047 s on 8 cores; each macro run 863 to 954 s
    * - DR10
-     - ss, -40 C: clk to far-end word line in 0.6 ns is out of reach (about 1.0 ns)
+     - ss, -40 C: clk to the word line at the farthest column in 0.6 ns is out of reach (about 1.0 ns)
      - low
      - Budget 1.0 ns; the sense chain count follows from it
      - read bench prints wl_delay beside access and split
@@ -93,16 +94,127 @@ DR12 was found here while sizing the bitcell. R2-1 comes from a second review of
      - hold_leakage stretch row
      - built; 3.7 nA per bit at ff after the 0.18 um PMOS lengths (CI run)
    * - DR12
-     - The locked mismatch rows take read SNM at fs and write trip at sf, reasoning from the corner
+     - The locked mismatch rows took read SNM at fs and write trip at sf, reasoning from the corner
        names. In the kit's combined models, section sf lowers the NMOS threshold by 27 mV and raises
        its mobility, and slows the PMOS, so sf is the fast-NMOS corner. The first-cut bitcell's read
        SNM is least at sf (309 mV against 412 mV at fs, 105 C) and its write trip least at fs
        (408 mV against 654 mV at sf)
      - medium
-     - Project rows repeat the read SNM mismatch rows at sf and the write trip rows at fs, with their
-       own mean minus 4 sigma goals; the locked rows stay as they are
-     - project rows read_snm_mc_sf_* and write_trip_mc_fs_*
-     - built; project rows met on the schematic (CI run)
+     - The locked rows now take read SNM at sf and write trip at fs; the project's repeated rows
+       are gone
+     - the locked mismatch rows
+     - fixed in the lock
+   * - DR13
+     - tt, 1.8 V, 27 C: the power bench wrote 0x5555 to every word, so no read toggled dout and no
+       write flipped a cell; with toggling data the first macro drew 261 uW against the 250 uW row
+     - high
+     - Consecutive words hold inverse checkerboards in the power sequence, so every write flips the
+       cells it writes and every read toggles every dout bit. One supply per block (latches, control,
+       sense-enable delay, decoder, columns) gives the breakdown. The output latch was halved and its
+       set and reset gates became inverters, and the sense tail went from 4.0 to 2.0 um
+     - power row (extracted column); tests/test_sequence.py asserts the flips and the dout toggles
+     - open; 262.6 uW at tt on the extracted macro (signoff sim power, tt), over the 250 uW row and the 225 uW budget; five attempts in the design failures note; listed in signoff/pending
+   * - DR14
+     - ff, 1.98 V, 105 C: the word lines had no resistance, so "far-end" figures were taken at the
+       driver; an unstrapped poly word line would lose most of the far column's split
+     - high
+     - The bitcell straps its word line in metal1 (0.23 um wide) with poly only to the access gates.
+       The macro puts 1.321 ohm between columns on every word line (0.125 ohm per square, 2.43 um
+       long), and the benches take wl_delay, split and latch_margin at column 15, word 15
+     - read bench and the column's read bench with fifteen neighbours; latch_margin row
+     - fixed; split at column 15, word 15 from 289 mV (fs) to 490 mV (ff), wl_delay 0.44 to 0.81 ns (read bench at each corner, signoff sim)
+   * - DR15
+     - Any corner: setup (2 ns) and hold (1 ns) were stated but never exercised, because every bench
+       changed its inputs at the falling edge
+     - medium
+     - The timing bench (12 cycles) holds addr, we and din only from 2 ns before to 1 ns after each
+       rising edge and drives their inverse outside, writing words and reading them back
+     - project row setup_hold (0 errors of 96 bits), every corner; tests/test_sequence.py checks the
+       window of the stimulus
+     - built; 0 errors at tt (signoff sim timing, tt), every corner in CI
+   * - DR16
+     - CI on 8 cores: a whole-macro run holds 2.5 GB, and eight at once left the sf macro run to the
+       kernel's out-of-memory kill
+     - medium
+     - The Makefile sets signoff's -j to the smaller of the core count and (available memory - 6000 MB)
+       / 2500 MB, and prints both, each configuration's time and the wall time
+     - CI's own log
+     - built; the CI log gives both and each run of a minute or more
+   * - DR17
+     - The sizing table gave the cell ratio from widths alone, so 0.9/0.20 and 1.0/0.20 um were marked
+       outside the divider window, and its decks were Python strings with their own corner header
+     - medium
+     - Ratios in W/L. The search writes its own configuration that includes the sign-off one and runs
+       the project's snm, write and window benches through ``signoff sim`` with parameters; the
+       Python decks and their header are gone
+     - doc/window.md, regenerated by ``make window`` outside CI; tests/test_window.py
+     - fixed; access 0.5/0.20 and pull-up 0.42/0.18 um stay (smallest margin 1.63)
+   * - DR18
+     - ff: latch_margin was timed to len, but the input gates open on lenb one inverter earlier
+     - low
+     - Timed to the earlier of lenb falling and len rising through vdd/2
+     - latch_margin row; tests/test_macrocheck.py
+     - built; 544 ps at tt (timing bench, signoff sim)
+   * - DR19
+     - fs: the write trip was taken with bl ramped only, though the other side's devices draw their own
+       mismatch
+     - low
+     - The write bench ramps bl, then blb, and prints the lower trip
+     - write-trip rows; tests/test_writetrip.py
+     - built; the write-trip rows at fs take the lower ramp
+   * - DR20
+     - Stale figures: 234 uW in the failure notes, 0.28 ns from word line to sae in the sense-enable
+       delay, 7.5 mV of Vt sigma in the sense amplifier, "far-end" naming the driver's node; the
+       read word-line cut at sae_n changed the cycle without a review
+     - low
+     - Each figure restated from a named run; the power cuts of this tree had their own review (P1)
+     - this table
+     - fixed
+   * - DR21
+     - A fresh machine: ``make check`` called pytest, which only CI's virtual environment had
+     - low
+     - ``make check`` makes build/venv from requirements.txt, and ``.ci/run`` calls it
+     - CI on a clean clone with an empty HOME
+     - fixed
+   * - P1-a
+     - tt, 1.8 V, 27 C: after the cuts of DR13 the extracted macro still draws 262.6 uW, because a
+       read discharges its bit line nearly to ground (0.00 V at ss, 0.10 V at ff) before the word
+       line falls, with the split already two to three times the 150 mV budget
+     - high
+     - Proposed: end the read word line with its own short self-timed pulse from wl_en, sized for
+       150 to 200 mV of split at fs, and take the cut off sae_n; not simulated yet
+     - power row
+     - open; listed in signoff/pending with 262.6 uW
+   * - P1-b
+     - ss, 1.62 V, -40 C: with the smaller output latch, dout is valid 0.83 to 0.88 ns after sae,
+       against 0.55 ns in the plan's budget, and access was 2.03 ns
+     - medium
+     - The last two sense drivers went back to 2.4/6.3 and 6.0/16 um, so sae rises sooner and
+       sharper; access is 1.90 ns at ss and sae to dout 0.77 to 0.80 ns. The sense-gate PMOS stay
+       at 1.0 um
+     - read bench at ss
+     - open; the output path stays over its plan budget, within the 4 ns row
+   * - P1-c
+     - ss: the 0.45 um chain costs about 170 mV of split against the 0.5 um one, and its own saving
+       was never measured
+     - low
+     - The chain became four 0.27 um stages with about the delay of two 0.5 um ones; the least split
+       is 289 mV (fs), above the 150 mV budget and the 100 mV row
+     - split row, every corner
+     - fixed
+   * - P1-d
+     - The planted sense-chain fault did not apply once the chain's lines changed
+     - low
+     - The patch was written again, and drops two of the chain's four stages
+     - faults check of the zamline configuration
+     - fixed; the chain is now four 0.27 um stages and the fault drops two, so the word line still rises and split falls to 1 mV at ss and 36 mV at ff (edited copies of the read deck)
+   * - P1-e
+     - ff, 1.98 V, 105 C, idle: the single set and reset NMOS leak 0.08 nA a bit more than the
+       stacked NAND gates did
+     - low
+     - None; the hold bench figure is refreshed
+     - hold_leakage stretch row
+     - accepted; hold bench in CI
    * - R2-1
      - A March controller launching addr, we and din from rising-edge flops changes them about 0.3 ns
        after the edge at the fast corner, inside the macro's 1 ns input hold, so a write can take the

@@ -3,14 +3,18 @@
 .subckt sae_delay clk clk_d rd sae_n sae vdd vss
 
 * CHAIN
-* Two 0.5 um stages give the split time in few devices. sae follows the far word line by about
-* 0.28 ns at sf and fs, and by 0.18 ns at ff, where the cell current is highest.
-xchain1 clk_d chain1 vdd vss inv wn=0.42 wp=0.84 lnmos=0.5 lpmos=0.5   $ delay stage, minimum width
-xchain2 chain1 chain2 vdd vss inv wn=0.42 wp=0.84 lnmos=0.5 lpmos=0.5  $ delay stage, minimum width
+* Four 0.27 um stages rather than two long ones, so that losing a pair still lets the word line
+* rise. sae follows the word line at the far column by 0.30 ns at ss and sf, 0.25 ns at fs,
+* 0.22 ns at tt and 0.18 ns at ff, where the cell current is highest (read bench, extracted
+* column, at each corner).
+xchain1 clk_d chain1 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27   $ delay stage, minimum width
+xchain2 chain1 chain2 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27  $ delay stage, minimum width
+xchain3 chain2 chain3 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27  $ delay stage, minimum width
+xchain4 chain3 chain4 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27  $ delay stage, minimum width
 
 * GATE AND DRIVE
-xgate chain2 clk rd sae_n vdd vss nand3 wn=1.26 wp=0.84 lnmos=0.15 lpmos=0.18  $ chain at the top of the stack, it arrives last
+xgate chain4 clk rd sae_n vdd vss nand3 wn=1.26 wp=0.84 lnmos=0.15 lpmos=0.18  $ chain at the top of the stack, it arrives last
 xdrive1 sae_n drive1 vdd vss inv wn=0.84 wp=2.2 lnmos=0.15 lpmos=0.18          $ first of three, fanout about 3
-xdrive2 drive1 drive2 vdd vss inv wn=2.5 wp=6.5 lnmos=0.15 lpmos=0.18          $ fanout about 3
-xdrive3 drive2 sae vdd vss inv wn=6.0 wp=16.0 lnmos=0.15 lpmos=0.18            $ 16 sense amplifiers and output latches, 38 um of wire
+xdrive2 drive1 drive2 vdd vss inv wn=2.4 wp=6.3 lnmos=0.15 lpmos=0.18          $ fanout about 3
+xdrive3 drive2 sae vdd vss inv wn=6.0 wp=16.0 lnmos=0.15 lpmos=0.18            $ 16 sense amplifiers and saeb inverters, 38 um of wire
 .ends

@@ -13,7 +13,9 @@ STRAP_WIDTH_UM = 0.23     # strap width in the bitcell
 STRAP_OHMS = STRAP_SHEET_OHMS * STRAP_LENGTH_UM / STRAP_WIDTH_UM
 
 SUPPLIES = ["vdd_latch", "vdd_control", "vdd_sense", "vdd_decoder", "vdd_column"]
-SPANNED = ["pre_b", "wen", "sae", "len", "lenb"]  # control lines across the columns
+# Control lines across the columns that the column's layout does not hold: pre_b, wen and sae are
+# drawn across each column and come with its extraction; the input-latch enables run outside it.
+SPANNED = ["len", "lenb"]
 
 
 def words(prefix):

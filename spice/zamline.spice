@@ -321,54 +321,6 @@ rstrap15_14 wl15_13 wl15_14 1.321
 rstrap15_15 wl15_14 wl15_15 1.321
 
 * CONTROL LINES ACROSS THE COLUMNS
-xwpre_b0 pre_b vss wire_column_span
-xwpre_b1 pre_b vss wire_column_span
-xwpre_b2 pre_b vss wire_column_span
-xwpre_b3 pre_b vss wire_column_span
-xwpre_b4 pre_b vss wire_column_span
-xwpre_b5 pre_b vss wire_column_span
-xwpre_b6 pre_b vss wire_column_span
-xwpre_b7 pre_b vss wire_column_span
-xwpre_b8 pre_b vss wire_column_span
-xwpre_b9 pre_b vss wire_column_span
-xwpre_b10 pre_b vss wire_column_span
-xwpre_b11 pre_b vss wire_column_span
-xwpre_b12 pre_b vss wire_column_span
-xwpre_b13 pre_b vss wire_column_span
-xwpre_b14 pre_b vss wire_column_span
-xwpre_b15 pre_b vss wire_column_span
-xwwen0 wen vss wire_column_span
-xwwen1 wen vss wire_column_span
-xwwen2 wen vss wire_column_span
-xwwen3 wen vss wire_column_span
-xwwen4 wen vss wire_column_span
-xwwen5 wen vss wire_column_span
-xwwen6 wen vss wire_column_span
-xwwen7 wen vss wire_column_span
-xwwen8 wen vss wire_column_span
-xwwen9 wen vss wire_column_span
-xwwen10 wen vss wire_column_span
-xwwen11 wen vss wire_column_span
-xwwen12 wen vss wire_column_span
-xwwen13 wen vss wire_column_span
-xwwen14 wen vss wire_column_span
-xwwen15 wen vss wire_column_span
-xwsae0 sae vss wire_column_span
-xwsae1 sae vss wire_column_span
-xwsae2 sae vss wire_column_span
-xwsae3 sae vss wire_column_span
-xwsae4 sae vss wire_column_span
-xwsae5 sae vss wire_column_span
-xwsae6 sae vss wire_column_span
-xwsae7 sae vss wire_column_span
-xwsae8 sae vss wire_column_span
-xwsae9 sae vss wire_column_span
-xwsae10 sae vss wire_column_span
-xwsae11 sae vss wire_column_span
-xwsae12 sae vss wire_column_span
-xwsae13 sae vss wire_column_span
-xwsae14 sae vss wire_column_span
-xwsae15 sae vss wire_column_span
 xwlen0 len vss wire_column_span
 xwlen1 len vss wire_column_span
 xwlen2 len vss wire_column_span

@@ -1,18 +1,25 @@
+import csv
+from pathlib import Path
+
 import pytest
 
-from zamline.divider import EmptyWindowError, access_window, main, zero_node
+from zamline.divider import EmptyWindowError, access_widths, access_window, cell_ratio, main, pull_up_ratio, zero_node
+
+CASES = Path(__file__).parent / "cases" / "divider"
 
 
-def test_zero_node_of_a_comfortable_read():
-    assert zero_node(1.0, pull_down=2e3, access=8e3) == pytest.approx(0.20, abs=1e-12)
+def cases(name):
+    with open(CASES / name, newline="") as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    assert rows, f"{name} holds no case"
+    return [{key: value if value == "empty" else float(value) for key, value in row.items()} for row in rows]
 
 
-def test_zero_node_with_resistances_swapped():
-    assert zero_node(1.0, pull_down=8e3, access=2e3) == pytest.approx(0.80, abs=1e-12)
-
-
-def test_zero_node_scales_with_vdd():
-    assert zero_node(1.62, pull_down=2e3, access=8e3) == pytest.approx(0.324, abs=1e-12)
+@pytest.mark.parametrize("case", cases("zero_node.csv"))
+def test_zero_node(case):
+    # 2k over 8k at 1.0 V gives 0.20 V, and 0.80 V with the resistances swapped
+    found = zero_node(case["vdd"], pull_down=case["pull_down"], access=case["access"])
+    assert found == pytest.approx(case["zero_node"], abs=1e-12)
 
 
 def test_zero_node_needs_keywords():
@@ -20,22 +27,51 @@ def test_zero_node_needs_keywords():
         zero_node(1.0, 2e3, 8e3)
 
 
-def test_access_window():
-    window = access_window(pull_down_width=2.0, pull_up_width_n=1.8)
-    assert window.low == pytest.approx(1.5, abs=1e-9)
-    assert window.high == pytest.approx(2.0 / 1.2, abs=1e-9)
-    assert round(window.high, 3) == 1.667
+@pytest.mark.parametrize("case", cases("access_window.csv"))
+def test_access_window(case):
+    arguments = dict(pull_down_width=case["pull_down"], pull_up_width_n=case["pull_up_n"],
+                     cell_ratio_min=case["cell_ratio_min"], pull_up_ratio_max=case["pull_up_ratio_max"])
+    if case["low"] == "empty":
+        with pytest.raises(EmptyWindowError):
+            access_window(**arguments)
+    else:
+        assert access_window(**arguments) == pytest.approx((case["low"], case["high"]), abs=1e-9)
 
 
-def test_access_window_follows_each_ratio():
-    # A harsher read rule lowers the top only, a looser write rule lowers the bottom only.
-    assert access_window(pull_down_width=2.0, pull_up_width_n=1.8, cell_ratio_min=1.3).high == pytest.approx(2.0 / 1.3)
-    assert access_window(pull_down_width=2.0, pull_up_width_n=1.8, pull_up_ratio_max=1.5).low == pytest.approx(1.2)
+def test_specification_window_rounds_to_1_667():
+    assert round(access_window(pull_down_width=2.0, pull_up_width_n=1.8).high, 3) == 1.667
 
 
-def test_empty_access_window_is_reported():
-    with pytest.raises(EmptyWindowError):
-        access_window(pull_down_width=1.6, pull_up_width_n=1.8)
+@pytest.mark.parametrize("case", cases("cell_ratio.csv"))
+def test_cell_ratio_uses_w_over_l(case):
+    # 0.5/0.15 and 0.5/0.20 um access devices give 2.00 and 2.67, not the same ratio
+    ratio = cell_ratio(pull_down=(case["pull_down_w"], case["pull_down_l"]), access=(case["access_w"], case["access_l"]))
+    assert ratio == pytest.approx(case["cell_ratio"], rel=1e-9)
+
+
+def test_pull_up_ratio_follows_its_length():
+    assert pull_up_ratio(pull_up_n=(0.6, 0.15), access=(0.5, 0.15)) == pytest.approx(1.2)
+    assert pull_up_ratio(pull_up_n=(0.6, 0.30), access=(0.5, 0.15)) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("case", cases("access_widths.csv"))
+def test_access_widths(case):
+    window = access_widths(pull_down=(case["pull_down_w"], case["pull_down_l"]),
+                           pull_up_n=(case["pull_up_n_w"], case["pull_up_n_l"]), access_length=case["access_l"])
+    assert window == pytest.approx((case["low"], case["high"]), abs=1e-9)
+
+
+@pytest.mark.parametrize("device", [(0.0, 0.15), (1.0, 0.0), (-1.0, 0.15)])
+def test_size_that_is_not_positive_fails(device):
+    with pytest.raises(ValueError):
+        cell_ratio(pull_down=device, access=(0.5, 0.2))
+    with pytest.raises(ValueError):
+        cell_ratio(pull_down=(1.0, 0.15), access=device)
+
+
+def test_access_length_that_is_not_positive_fails():
+    with pytest.raises(ValueError):
+        access_widths(pull_down=(1.0, 0.15), pull_up_n=(0.2, 0.18), access_length=0.0)
 
 
 def test_command_line(capsys):

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from zamline.sequence import (
-    ALL_ONES, EDGE, Cycle, checkerboard, expected_reads, inverse, macro_cycles, main, power_cycles, rising_edge,
-    timing_cycles, write_stimulus,
+    ALL_ONES, EDGE, Cycle, checkerboard, expected_reads, inverse, macro_cycles, main, power_cycles, read_cycles,
+    rising_edge, timing_cycles, write_stimulus,
 )
 
 VDD = 1.8
@@ -204,3 +204,13 @@ def test_timing_sequence_reads_back_distinct_words():
     assert len({word for _, word in reads}) == len(reads)
     addresses = {cycle.address for cycle in cycles}
     assert all(15 - address in addresses for address in addresses)
+
+
+def test_read_bench_reads_are_the_second_and_fourth_cycles():
+    # benches/read.sp measures the reads at the 2nd and 4th rising clock edge
+    cycles = read_cycles()
+    assert [cycle.we for cycle in cycles] == [1, 0, 1, 0]
+    assert {cycle.address for cycle in cycles} == {15}
+    expected = [cycles[0].data, cycles[2].data]
+    assert [(cycle.data ^ 0xFFFF) for cycle in cycles[1::2]] == expected
+    assert [(data >> 15) & 1 for data in expected] == [1, 0]

@@ -6,6 +6,7 @@
 import argparse
 import csv
 import itertools
+import re
 import subprocess
 import sys
 import time
@@ -24,8 +25,11 @@ READ_ROWS = ["split", "read_access", "wl_delay"]
 TIMING_POINTS = [("ss", 1.62, -40), ("ss", 1.62, 105), ("ff", 1.98, -40), ("ff", 1.62, 105)]
 
 
+VERDICT = re.compile(r"^row (\w+), (met|missed)\b", re.MULTILINE)
+
+
 def run(bench, process, vdd, temp):
-    """Figures of one run by row name, or the reason it gave none."""
+    """Figures and signoff's verdicts of one run by row name, or the reason it gave none."""
     folder = OUT / f"{bench}_{process}_{vdd}_{temp}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", process, "--samples", "0",
                "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(folder)]
@@ -35,19 +39,20 @@ def run(bench, process, vdd, temp):
     values = folder / "spec/values.csv"
     if result.returncode != 0 or not values.exists():
         lines = (result.stdout + result.stderr).strip().splitlines()
-        return {}, f"run failed: {lines[-1] if lines else 'no output'}", seconds
+        return {}, {}, f"run failed: {lines[-1] if lines else 'no output'}", seconds
     with values.open() as handle:
         figures = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
-    return figures, "", seconds
+    verdicts = dict(VERDICT.findall(result.stdout))
+    return figures, verdicts, "", seconds
 
 
-def table(title, rows, results, limits):
+def table(title, rows, results):
     out = [f"## {title}", "", "| Process | vdd (V) | temp (C) | " + " | ".join(rows) + " | Result |",
            "|---|---|---|" + "---|" * len(rows) + "---|"]
-    for (process, vdd, temp), (figures, failure, _) in results:
+    for (process, vdd, temp), (figures, verdicts, failure, _) in results:
         cells = [f"{figures[row]:.4g}" if row in figures else "none" for row in rows]
-        misses = [row for row in rows if row in figures and not limits[row](figures[row])]
-        missing = [row for row in rows if row not in figures]
+        misses = [row for row in rows if verdicts.get(row) == "missed"]
+        missing = [row for row in rows if row not in figures or row not in verdicts]
         verdict = failure or ("missed: " + ", ".join(misses) if misses else "") or (
             "no figure: " + ", ".join(missing) if missing else "met")
         out.append(f"| {process} | {vdd} | {temp} | " + " | ".join(cells) + f" | {verdict} |")
@@ -66,23 +71,17 @@ def main(argv):
     reads = list(zip(read_points, results[:len(read_points)]))
     timings = list(zip(TIMING_POINTS, results[len(read_points):]))
 
-    limits = {
-        "split": lambda value: value >= 100,
-        "read_access": lambda value: value <= 4,
-        "wl_delay": lambda value: value <= 1.0,
-        "setup_hold": lambda value: value == 0,
-    }
-    hours = sum(seconds for _, _, seconds in results) / 3600
+    hours = sum(result[-1] for result in results) / 3600
     out = ["# Crossings", "",
            "The read bench ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the",
            "timing bench at the four points where setup or hold is most at risk. Every run is on the",
-           "schematic netlists except where the configuration gives a block's layout, as in CI. Limits are",
-           "the specification's (split at least 100 mV, access at most 4 ns) and the project's (word line",
-           "at most 1 ns, setup and hold errors 0).", "",
+           "extracted column and bitcell with the schematic decoder, control and logic leaves, as in CI.",
+           "Each verdict is signoff's, against the specification's rows and the project's (wl_delay,",
+           "setup_hold).", "",
            f"Made by `make crossings` (`python3 -m zamline.crossings --jobs {options.jobs}`), "
            f"{len(jobs)} runs, {hours:.1f} core-hours.", ""]
-    out += table("Read bench", READ_ROWS, reads, limits)
-    out += table("Timing bench", ["setup_hold"], timings, limits)
+    out += table("Read bench", READ_ROWS, reads)
+    out += table("Timing bench", ["setup_hold"], timings)
     print("\n".join(out))
 
 

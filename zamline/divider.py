@@ -35,6 +35,32 @@ def access_window(*, pull_down_width, pull_up_width_n, cell_ratio_min=1.2, pull_
     return Window(low, high)
 
 
+def aspect(device):
+    """W/L of a (width, length) pair."""
+    width, length = device
+    if width <= 0 or length <= 0:
+        raise ValueError("widths and lengths must be positive")
+    return width / length
+
+
+def cell_ratio(*, pull_down, access):
+    return aspect(pull_down) / aspect(access)
+
+
+def pull_up_ratio(*, pull_up_n, access):
+    """pull_up_n is the pull-up with its width scaled to an NMOS of equal strength."""
+    return aspect(pull_up_n) / aspect(access)
+
+
+def access_widths(*, pull_down, pull_up_n, access_length, cell_ratio_min=1.2, pull_up_ratio_max=1.2):
+    """Access widths at one length that meet both rules, each device's strength taken as its W/L."""
+    window = access_window(pull_down_width=aspect(pull_down), pull_up_width_n=aspect(pull_up_n),
+                           cell_ratio_min=cell_ratio_min, pull_up_ratio_max=pull_up_ratio_max)
+    if access_length <= 0:
+        raise ValueError("lengths must be positive")
+    return Window(window.low * access_length, window.high * access_length)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zamline.divider", description="Print the access-width window in um.")
     parser.add_argument("--pull-down", type=float, required=True, help="pull-down width, um")

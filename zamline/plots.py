@@ -1,45 +1,53 @@
-"""Datasheet plots: python3 -m zamline.plots READ_RUN_FOLDER (make plots)."""
+"""Datasheet plots from signoff sim run folders: python3 -m zamline.plots SNM_RUN READ_RUN (make plots)."""
 
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
-from . import kit, snm, window  # noqa: E402
+from . import snm, window  # noqa: E402
 
 DOC = Path(__file__).resolve().parent.parent / "doc"
+READ_SIGNALS = ["clk", "wl15", "sae", "bl", "blb", "dout15"]  # in the order of the read bench's wrdata
+READ_WINDOW = (29.5, 33.0)  # ns, the read of a 1 at the second rising edge
 
 
-def butterfly():
-    """Read butterfly of the chosen cell at its worst corner, sf, 1.62 V, 105 C."""
-    with tempfile.TemporaryDirectory(prefix="plot") as folder:
-        deck = window.sized(window.bench_text("snm"), ())
-        kit.run(f"* butterfly\n{kit.header('sf', 105, window.VDD)}{deck}\n.param vdd={window.VDD}\n.end\n", folder)
-        curve_q, curve_qb = snm.bench_curves(folder)
-    first, second = snm.lobes(curve_q, curve_qb, window.VDD)
+def conditions(folder):
+    """Corner, supply and temperature of a run folder named as signoff sim names it, such as sf_temp_105.0_vdd_1.62."""
+    point = window.point_of(Path(folder).name)
+    if "vdd" not in point or "temp" not in point:
+        raise snm.MeasurementError(f"{folder}: the run folder's name gives no vdd and temp, so run the bench with --at")
+    return point["corner"], point["vdd"], point["temp"]
+
+
+def butterfly(folder, out):
+    corner, vdd, temp = conditions(folder)
+    curve_q, curve_qb = snm.bench_curves(folder)
+    first, second = snm.lobes(curve_q, curve_qb, vdd)
+
     figure, axes = plt.subplots(figsize=(4.5, 4.5))
     axes.plot(curve_q[1], curve_q[0], label="q inverter (qb forced)")
     axes.plot(curve_qb[0], curve_qb[1], label="qb inverter (q forced)")
-    axes.set(xlabel="v(q) (V)", ylabel="v(qb) (V)", xlim=(0, window.VDD), ylim=(0, window.VDD), aspect="equal",
-             title=f"Read butterfly, sf, 1.62 V, 105 C\nread SNM {1e3 * min(first, second):.0f} mV")
+    axes.set(xlabel="v(q) (V)", ylabel="v(qb) (V)", xlim=(0, vdd), ylim=(0, vdd), aspect="equal",
+             title=f"Read butterfly, {corner}, {vdd:g} V, {temp:g} C\nread SNM {1e3 * min(first, second):.0f} mV")
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
-    figure.savefig(DOC / "butterfly.png", dpi=110)
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
 
 
-def window_plot():
-    """Mean minus 4 sigma figures against access width, from the table in doc/window.md."""
-    rows = re.findall(r"(?m)^\| ([\d.]+)/([\d.]+) \| [\d.]+ \| \w+ \| (\d+) \| [^|]+ \| (\d+) \| [^|]+ \| [\d.]+ \| (-?\d+) \| [^|]+ \| (-?\d+) \|",
-                      (DOC / "window.md").read_text())
+def window_plot(table, out):
+    """Mean minus 4 sigma figures against access width, from the access table of the sizing search."""
+    rows = re.findall(r"(?m)^\| ([\d.]+)/([\d.]+) \| [\d.]+ \| [\d.]+ \| \w+ \| (\d+) \| [^|]+ \| (\d+) \| [^|]+ \| [\d.]+ \| (-?\d+) \| [^|]+ \| (-?\d+) \|",
+                      Path(table).read_text())
     if not rows:
-        sys.exit("Error: doc/window.md holds no access table")
+        sys.exit(f"Error: {table} holds no access table")
+
     figure, axes = plt.subplots(figsize=(6, 4))
     for length, style in (("0.15", "o-"), ("0.2", "s--")):
         picked = sorted((float(w), int(s4), int(w4)) for w, l, _, _, s4, w4 in rows if l == length)
@@ -53,36 +61,35 @@ def window_plot():
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(DOC / "window.png", dpi=110)
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
 
 
-def read_waveforms(folder):
-    """Word line, sae, bit lines and dout, rerunning the deck that signoff wrote for the read bench at tt."""
-    folder = Path(folder)
-    deck = (folder / "run.sp").read_text().replace("\n.end\n", "\n.control\nrun\nwrdata read.txt " + " ".join(
-        f"v({node})" for node in ("clk", "xdut.wl15", "xdut.sae", "xdut.xcol15.bl", "xdut.xcol15.blb", "dout15")) + "\n.endc\n.end\n")
-    with tempfile.TemporaryDirectory(prefix="plot") as scratch:
-        (Path(scratch) / "cells.spice").write_text((folder / "cells.spice").read_text())
-        kit.run(deck, scratch)
-        data = np.loadtxt(Path(scratch) / "read.txt")
-    time = data[:, 0] * 1e9
-    names = ["clk", "wl15", "sae", "bl", "blb", "dout15"]
+def read_waveforms(folder, out):
+    """Word line, sae, bit lines and dout from the read_waves.txt that the read bench writes."""
+    corner = window.point_of(Path(folder).name)["corner"]
+    time, values = snm.load_vectors(Path(folder) / "read_waves.txt", len(READ_SIGNALS))
+
     figure, axes = plt.subplots(figsize=(7, 4))
-    for index, name in enumerate(names):
-        axes.plot(time, data[:, 2 * index + 1], label=name)
-    axes.set(xlim=(29.5, 33), xlabel="time (ns)", ylabel="V", title="Read of a 1, word 15, column 15, tt")
+    for index, name in enumerate(READ_SIGNALS):
+        axes.plot(time * 1e9, values[:, index], label=name)
+    axes.set(xlim=READ_WINDOW, xlabel="time (ns)", ylabel="V", title=f"Read of a 1, word 15, column 15, {corner}")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, ncol=3)
     figure.tight_layout()
-    figure.savefig(DOC / "read.png", dpi=110)
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: python3 -m zamline.plots READ_RUN_FOLDER")
-    butterfly()
-    window_plot()
-    read_waveforms(argv[1])
+    if len(argv) != 3:
+        sys.exit("usage: python3 -m zamline.plots SNM_RUN_FOLDER READ_RUN_FOLDER")
+    try:
+        butterfly(argv[1], DOC / "butterfly.png")
+        window_plot(DOC / "window.md", DOC / "window.png")
+        read_waveforms(argv[2], DOC / "read.png")
+    except (snm.MeasurementError, window.SearchError) as error:
+        sys.exit(f"Error: {error}")
 
 
 if __name__ == "__main__":
