@@ -108,5 +108,8 @@ doc/column.png: build/layout/column.gds zamline/layout_plot.py
 .PHONY: crossings
 
 # Read bench over every process, supply and temperature, timing bench at its worst points, outside CI.
-crossings: all
-	$(PYTHON) -m zamline.crossings --jobs $(JOBS) > doc/crossings.md
+# --keep takes runs already recorded in build/crossings, so a stopped table can be finished.
+crossings: export PATH := $(abspath $(VENV))/bin:$(PATH)
+crossings: $(VENV)/bin/python all
+	python3 -m zamline.crossings --jobs $(JOBS) $(KEEP) > build/crossings.md
+	mv build/crossings.md doc/crossings.md

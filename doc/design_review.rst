@@ -25,7 +25,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
        non-overlap delay after the falling edge
      - macro bench, every corner, with inputs changing at the falling edge; project row latch_margin
        (at least 100 ps)
-     - built; latch_margin 554 ps (ff) to 1176 ps (ss), CI run, schematic
+     - built; latch_margin 392 ps (ff) to 865 ps, CI run, extracted column
    * - DR2
      - tt: word line and sae both start at clk_d, so summing them counts access about 25% high and a
        model built that way misses the 15% row
@@ -40,7 +40,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - Write the checkerboard upward, read each word and write its inverse upward, read the inverse
        downward
      - macro bench sequence; tests/test_replay.py replays each aliasing fault and expects 128 errors
-     - built; replay test passes, macro bench 0 errors at every corner (CI run)
+     - built; replay test passes, macro bench 0 errors at every corner (CI run, extracted column)
    * - DR4
      - The first read after a pass compares against held or power-up data, so a read that never
        fires passes
@@ -66,33 +66,33 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - medium
      - Input pair 2.0/0.30 um; sense bench with 50 fixed-seed samples at sf and ss, both temperature ends
      - project row sense_offset (sigma at most 15 mV)
-     - built; offset sigma 8.2 to 9.5 mV, 50 samples (CI run)
+     - built; offset sigma 9.1 to 9.7 mV with the 2.0 um tail, 50 samples (CI run)
    * - DR8
      - A read swings the bit line fully, not a few hundred millivolts, so the energy was misstated
      - low
      - Word line up for the high phase; power budget counts a full swing (155 uW); early word-line cut
        kept as the lever above 200 uW
      - power row
-     - built; the read word line falls once sae fires; 237 uW at tt (CI run)
+     - open; the read word line falls once sae fires, and the extracted macro draws 262.7 uW at tt with toggling data (CI run); see DR13 and P1-a
    * - DR9
      - A 33-minute CI misses the 30-minute aim
      - medium
      - Core-minute table; the macro bench's maximum step controls its time
      - CI wall time, recorded in the README
-     - CI took 1047 s on 8 cores; each macro run 863 to 954 s
+     - missed; with the extracted column CI took 4384 s on 8 cores, each macro run 2798 to 3016 s
    * - DR10
      - ss, -40 C: clk to the word line at the farthest column in 0.6 ns is out of reach (about 1.0 ns)
      - low
      - Budget 1.0 ns; the sense chain count follows from it
      - read bench prints wl_delay beside access and split
-     - built; 0.79 ns at ss, project row wl_delay (CI run)
+     - built; 0.81 ns at ss at column 15, project row wl_delay (CI run)
    * - DR11
      - ff, 1.98 V, 105 C: a minimum pull-up leaks over 3 nA and the word-line drivers about 1 nA a bit;
        a symmetric cell left metastable reads as microamps
      - low
      - Budget cell 4 nA, periphery 1 nA; the hold bench writes every word before its idle window
      - hold_leakage stretch row
-     - built; 3.7 nA per bit at ff after the 0.18 um PMOS lengths (CI run)
+     - built; 3.4 nA per bit at ff (CI run, extracted column)
    * - DR12
      - The locked mismatch rows took read SNM at fs and write trip at sf, reasoning from the corner
        names. In the kit's combined models, section sf lowers the NMOS threshold by 27 mV and raises
@@ -113,7 +113,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
        sense-enable delay, decoder, columns) gives the breakdown. The output latch was halved and its
        set and reset gates became inverters, and the sense tail went from 4.0 to 2.0 um
      - power row (extracted column); tests/test_sequence.py asserts the flips and the dout toggles
-     - open; 262.6 uW at tt on the extracted macro (signoff sim power, tt), over the 250 uW row and the 225 uW budget; five attempts in the design failures note; listed in signoff/pending
+     - open; 262.7 uW at tt on the extracted macro (CI run), over the 250 uW row and the 225 uW budget; five attempts in the design failures note; listed in signoff/pending
    * - DR14
      - ff, 1.98 V, 105 C: the word lines had no resistance, so "far-end" figures were taken at the
        driver; an unstrapped poly word line would lose most of the far column's split
@@ -122,7 +122,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
        The macro puts 1.321 ohm between columns on every word line (0.125 ohm per square, 2.43 um
        long), and the benches take wl_delay, split and latch_margin at column 15, word 15
      - read bench and the column's read bench with fifteen neighbours; latch_margin row
-     - fixed; split at column 15, word 15 from 289 mV (fs) to 490 mV (ff), wl_delay 0.44 to 0.81 ns (read bench at each corner, signoff sim)
+     - fixed; split at column 15, word 15 from 289 mV (fs) to 490 mV (ff), wl_delay 0.44 to 0.81 ns (CI run)
    * - DR15
      - Any corner: setup (2 ns) and hold (1 ns) were stated but never exercised, because every bench
        changed its inputs at the falling edge
@@ -131,7 +131,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
        rising edge and drives their inverse outside, writing words and reading them back
      - project row setup_hold (0 errors of 96 bits), every corner; tests/test_sequence.py checks the
        window of the stimulus
-     - built; 0 errors at tt (signoff sim timing, tt), every corner in CI
+     - built; 0 errors at every corner (CI run)
    * - DR16
      - CI on 8 cores: a whole-macro run holds 2.5 GB, and eight at once left the sf macro run to the
        kernel's out-of-memory kill
@@ -139,7 +139,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - The Makefile sets signoff's -j to the smaller of the core count and (available memory - 6000 MB)
        / 2500 MB, and prints both, each configuration's time and the wall time
      - CI's own log
-     - built; the CI log gives both and each run of a minute or more
+     - built; the CI log gives 8 cores, 23536 MB available, 7 runs at once, and each run of a minute or more
    * - DR17
      - The sizing table gave the cell ratio from widths alone, so 0.9/0.20 and 1.0/0.20 um were marked
        outside the divider window, and its decks were Python strings with their own corner header
@@ -154,14 +154,14 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - low
      - Timed to the earlier of lenb falling and len rising through vdd/2
      - latch_margin row; tests/test_macrocheck.py
-     - built; 544 ps at tt (timing bench, signoff sim)
+     - built; 392 ps at ff, the least (CI run)
    * - DR19
      - fs: the write trip was taken with bl ramped only, though the other side's devices draw their own
        mismatch
      - low
      - The write bench ramps bl, then blb, and prints the lower trip
      - write-trip rows; tests/test_writetrip.py
-     - built; the write-trip rows at fs take the lower ramp
+     - built; write trip mean - 4 sigma 331 mV cold and 306 mV hot at fs, the lower ramp of each sample (CI run)
    * - DR20
      - Stale figures: 234 uW in the failure notes, 0.28 ns from word line to sae in the sense-enable
        delay, 7.5 mV of Vt sigma in the sense amplifier, "far-end" naming the driver's node; the
@@ -181,10 +181,10 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
        read discharges its bit line nearly to ground (0.00 V at ss, 0.10 V at ff) before the word
        line falls, with the split already two to three times the 150 mV budget
      - high
-     - Proposed: end the read word line with its own short self-timed pulse from wl_en, sized for
-       150 to 200 mV of split at fs, and take the cut off sae_n; not simulated yet
+     - Proposed: end the read word line with its own short self-timed pulse, sized for 150 to 200 mV
+       of split at fs, and take the cut off sae_n
      - power row
-     - open; listed in signoff/pending with 262.6 uW
+     - open; a trial of the self-timed cut gave 263.1 uW (design failures note); listed in signoff/pending with 262.7 uW
    * - P1-b
      - ss, 1.62 V, -40 C: with the smaller output latch, dout is valid 0.83 to 0.88 ns after sae,
        against 0.55 ns in the plan's budget, and access was 2.03 ns
@@ -198,7 +198,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - ss: the 0.45 um chain costs about 170 mV of split against the 0.5 um one, and its own saving
        was never measured
      - low
-     - The chain became four 0.27 um stages with about the delay of two 0.5 um ones; the least split
+     - The chain became four 0.27 um stages with about the delay of two 0.45 um ones; the least split
        is 289 mV (fs), above the 150 mV budget and the 100 mV row
      - split row, every corner
      - fixed
@@ -207,14 +207,14 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - low
      - The patch was written again, and drops two of the chain's four stages
      - faults check of the zamline configuration
-     - fixed; the chain is now four 0.27 um stages and the fault drops two, so the word line still rises and split falls to 1 mV at ss and 36 mV at ff (edited copies of the read deck)
+     - fixed; caught by spec:split, 1.0 mV at ss and at most 35.5 mV (CI run)
    * - P1-e
      - ff, 1.98 V, 105 C, idle: the single set and reset NMOS leak 0.08 nA a bit more than the
        stacked NAND gates did
      - low
      - None; the hold bench figure is refreshed
      - hold_leakage stretch row
-     - accepted; hold bench in CI
+     - accepted; 3.4 nA per bit at ff (CI run)
    * - R2-1
      - A March controller launching addr, we and din from rising-edge flops changes them about 0.3 ns
        after the edge at the fast corner, inside the macro's 1 ns input hold, so a write can take the

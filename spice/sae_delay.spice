@@ -5,7 +5,7 @@
 * CHAIN
 * Four 0.27 um stages rather than two long ones, so that losing a pair still lets the word line
 * rise. sae follows the word line at the far column by 0.30 ns at ss and sf, 0.25 ns at fs,
-* 0.22 ns at tt and 0.18 ns at ff, where the cell current is highest (read bench, extracted
+* 0.22 ns at tt and 0.19 ns at ff, where the cell current is highest (read bench, extracted
 * column, at each corner).
 xchain1 clk_d chain1 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27   $ delay stage, minimum width
 xchain2 chain1 chain2 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27  $ delay stage, minimum width

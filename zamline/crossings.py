@@ -1,11 +1,14 @@
 """Read bench at every crossing of process, supply and temperature, and the timing bench at its worst points.
 
-    python3 -m zamline.crossings [--jobs N] > doc/crossings.md
+    python3 -m zamline.crossings [--jobs N] [--keep] > doc/crossings.md
+
+With --keep, a run whose record is already in build/crossings is taken from it and not repeated.
 """
 
 import argparse
 import csv
 import itertools
+import json
 import re
 import subprocess
 import sys
@@ -28,21 +31,30 @@ TIMING_POINTS = [("ss", 1.62, -40), ("ss", 1.62, 105), ("ff", 1.98, -40), ("ff",
 VERDICT = re.compile(r"^row (\w+), (met|missed)\b", re.MULTILINE)
 
 
-def run(bench, process, vdd, temp):
+def run(bench, process, vdd, temp, keep=False):
     """Figures and signoff's verdicts of one run by row name, or the reason it gave none."""
     folder = OUT / f"{bench}_{process}_{vdd}_{temp}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", process, "--samples", "0",
-               "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(folder)]
-    started = time.time()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    seconds = time.time() - started
+    record = OUT / f"{bench}_{process}_{vdd}_{temp}.json"
     values = folder / "spec/values.csv"
-    if result.returncode != 0 or not values.exists():
-        lines = (result.stdout + result.stderr).strip().splitlines()
+    if keep and record.exists() and values.exists():
+        result = json.loads(record.read_text())
+    else:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", process, "--samples", "0",
+                   "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(folder)]
+        record.unlink(missing_ok=True)
+        started = time.time()
+        finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        result = {"returncode": finished.returncode, "stdout": finished.stdout,
+                  "stderr": finished.stderr, "seconds": time.time() - started}
+        OUT.mkdir(parents=True, exist_ok=True)
+        record.write_text(json.dumps(result))
+    seconds = result["seconds"]
+    if result["returncode"] != 0 or not values.exists():
+        lines = (result["stdout"] + result["stderr"]).strip().splitlines()
         return {}, {}, f"run failed: {lines[-1] if lines else 'no output'}", seconds
     with values.open() as handle:
         figures = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
-    verdicts = dict(VERDICT.findall(result.stdout))
+    verdicts = dict(VERDICT.findall(result["stdout"]))
     return figures, verdicts, "", seconds
 
 
@@ -62,12 +74,13 @@ def table(title, rows, results):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--keep", action="store_true")
     options = parser.parse_args(argv)
 
     read_points = list(itertools.product(PROCESSES, SUPPLIES, TEMPERATURES))
     jobs = [("read", *point) for point in read_points] + [("timing", *point) for point in TIMING_POINTS]
     with ThreadPoolExecutor(options.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        results = list(pool.map(lambda job: run(*job, keep=options.keep), jobs))
     reads = list(zip(read_points, results[:len(read_points)]))
     timings = list(zip(TIMING_POINTS, results[len(read_points):]))
 
@@ -78,7 +91,7 @@ def main(argv):
            "extracted column and bitcell with the schematic decoder, control and logic leaves, as in CI.",
            "Each verdict is signoff's, against the specification's rows and the project's (wl_delay,",
            "setup_hold).", "",
-           f"Made by `make crossings` (`python3 -m zamline.crossings --jobs {options.jobs}`), "
+           f"Made by `make crossings` (`python3 -m zamline.crossings --jobs {options.jobs}{' --keep' if options.keep else ''}`), "
            f"{len(jobs)} runs, {hours:.1f} core-hours.", ""]
     out += table("Read bench", READ_ROWS, reads)
     out += table("Timing bench", ["setup_hold"], timings)

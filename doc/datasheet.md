@@ -21,9 +21,9 @@ Inputs must be stable from 2 ns before the rising edge to 1 ns after it. The tim
 
 clk_d is clk delayed by four inverters, each strong for the rising edge and weak (0.35 um) for the falling one. Precharge is on while clk and clk_d are both low, and the word line and wen only while both are high, so the two never overlap. The 21 input latches are transparent while precharge is on, so they close at the rising edge and open again only after the word line and wen have fallen.
 
-On a write, wen rises with the word line and the write drivers pull one bit line of every column to ground for the rest of the high phase. On a read, sae rises after a two-stage chain from clk_d, gated by the latched read. The isolation PMOS cut the bit lines off as sae rises, the latch resolves, and the output latch takes the result while sae is high. The read word line falls four gates after the sense amplifier fires (sae_n low). The falling clk edge drops the word line, wen and sae together.
+On a write, wen rises with the word line and the write drivers pull one bit line of every column to ground for the rest of the high phase. On a read, sae rises after a four-stage chain from clk_d, gated by the latched read. The isolation PMOS cut the bit lines off as sae rises, the latch resolves, and the output latch takes the result while sae is high. The read word line falls four gates after the sense amplifier fires (sae_n low). The falling clk edge drops the word line, wen and sae together.
 
-A read still discharges the selected bit line nearly to ground at tt, because the sense amplifier pulls the low bit line through its isolation PMOS until sae passes about three quarters of vdd.
+A read still takes the low bit line to about 0.15 V at tt, because the chain is timed for the ss cell, which is about 2.5 times slower, and the sense amplifier pulls about 0.2 V more through its isolation PMOS.
 
 ## Bitcell
 
@@ -56,25 +56,47 @@ From the CI run of this tree (`make check`, which runs `signoff run` on the zaml
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-@RESULTS@
+| function_tt, function | 0 errors of 512 | 0 at every corner | tt, ss, ff, sf, fs | extracted column |
+| latch_margin (project) | at least 100 ps | 392 ps (865 ps the most) | ff | extracted column |
+| setup_hold (project) | 0 errors of 96 | 0 at every corner | tt, ss, ff, sf, fs | extracted column |
+| read_snm | at least 160 mV | 330 mV | sf, 1.62 V, 105 C | extracted bitcell |
+| read SNM mean - 4 sigma, 200 samples | at least 60 mV | 298 mV cold, 270 mV hot | sf, 1.62 V | extracted bitcell |
+| write trip mean - 4 sigma, 200 samples | at least 150 mV | 331 mV cold, 306 mV hot | fs, 1.62 V | extracted bitcell |
+| split | at least 100 mV | 289 mV | fs | extracted column, fifteen neighbours |
+| read_access | at most 4 ns | 1.94 ns | ss | schematic decoder, extracted column |
+| wl_delay (project) | at most 1.0 ns | 0.81 ns | ss | schematic decoder, extracted column |
+| power | at most 250 uW | 262.7 uW, not met | tt, 1.8 V, 27 C | extracted column |
+| sense_offset (project) | sigma at most 15 mV | 9.7 mV | ss, 105 C, 50 samples | schematic sense amplifier |
+| hold_leakage (stretch) | at most 5 nA per bit | 3.4 nA | ff, 1.98 V, 105 C | extracted column |
 
-The split is taken at sae 10% of vdd at column 15, the farthest from the word-line drivers, on word 15. Read SNM sigma is @SNM_SIGMA@ and write trip sigma @WRITE_SIGMA@ over the four mismatch groups of each.
+The split is taken at sae 10% of vdd at column 15, the farthest from the word-line drivers, on word 15. Read SNM sigma is 11.0 mV cold and 12.1 mV hot, and write trip sigma 27.1 mV cold and 28.3 mV hot. The sense-offset row simulates the sense amplifier alone from its schematic.
 
 Read path at each corner, from the read bench of the same run (column 15, word 15):
 
 | Corner | clk to word line (ns) | clk to sae (ns) | split (mV) | access (ns) |
 |---|---|---|---|---|
-@READ_PATH@
+| tt, 1.8 V, 27 C | 0.57 | 0.79 | 437 | 1.32 |
+| ss, 1.62 V, -40 C | 0.81 | 1.11 | 334 | 1.94 |
+| ff, 1.98 V, 105 C | 0.44 | 0.63 | 490 | 0.98 |
+| sf, 1.62 V, -40 C | 0.77 | 1.07 | 457 | 1.74 |
+| fs, 1.62 V, 105 C | 0.68 | 0.93 | 289 | 1.57 |
+
+The read bench also ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the timing bench at four worst points, in `doc/crossings.md` (`make crossings`). Every one of the 49 runs met its rows. The least split is 289 mV (fs, 1.62 V, 105 C), and the longest access (1.94 ns) and word-line delay (0.81 ns) are at ss, 1.62 V, -40 C, which are the conditions of the fs and ss sign-off corners.
 
 ## Power
 
-The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words holding inverse checkerboards, so every write flips the cells it writes and every read toggles every dout bit. Each block has its own supply, and the figures are averaged over eight cycles after four warm-up cycles.
+The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words holding inverse checkerboards, so every write flips the cells it writes and every read toggles every dout bit. Each block has its own supply, and the figures are averaged over eight cycles after four warm-up cycles. They come from the power bench of the CI run of this tree.
 
 | Block | Power (uW) |
 |---|---|
-@POWER@
+| input latches | 22.7 |
+| control | 48.8 |
+| sense-enable delay | 28.1 |
+| decoder | 10.3 |
+| 16 columns | 152.7 |
+| total | 262.7 |
 
-@POWER_NOTE@
+The total misses the 250 uW row, and the row stays open in `signoff/pending`. Supplies per leaf on the schematic column, with each net's extracted capacitance lumped to ground (an edited copy of the power deck, 261.7 uW in all), split the columns' share into 69.4 uW of precharge, 51.7 uW of output latches, 29.8 uW of sense amplifiers and 6.4 uW of cells. At tt a read still takes its low bit line to 0.15 V, because the chain is timed for the ss cell, which is about 2.5 times slower. The cuts tried so far are in the design failures note.
 
 ![Read butterfly](butterfly.png)
 ![Access window](window.png)

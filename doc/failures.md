@@ -56,7 +56,7 @@ Once the power bench toggled every dout bit on every read and flipped every writ
 
 Attempt 2 cost more in the control block (11 uW) than it saved in the columns and was withdrawn, with its port. A fifth trial, after review P1-a, cut the read word line from its own two 0.38 um stages after clk_d instead of from sae_n. The bit line at fs then stopped at 0.69 V instead of 0.26 V, but the macro drew 263.1 uW at tt (edited copy of the power deck), so the read swing is a small part of the columns' power. It also moved a port of the control and was withdrawn. Attempt 3 missed the 2 ns access that we keep at ss, because the slower sae edge delayed the latch, so attempt 4 stands. Two other trials were not taken. Trimming the pre_b driver to 2.0/8.4 um saved 1.4 uW. Sizing the word-line cut path for speed (row NAND pull-up 2.2 um, driver pull-down 2.0 um, wl_en pull-down 4.0 um) loaded the row node, so the word line rose 0.13 ns later while the cut came sooner, and the split at ss fell to 8 mV.
 
-The read still discharges its bit line nearly fully, because the isolation PMOS let the sense amplifier pull the low bit line until sae passes about three quarters of vdd, and the word line falls four gates after sae_n. A supply per leaf on the schematic column, with each net's extracted capacitance lumped to ground (edited copy of the power deck, 261.7 uW in all), puts the columns' share at 69.4 uW in the precharge, 51.7 uW in the output latches, 29.8 uW in the sense amplifiers and 6.4 uW in the cells. At tt a read still takes its low bit line to 0.15 V, because the tt cell is about 2.5 times faster than the ss cell that sets the chain. Gating wen from clk_d and clk again would save 8.7 uW, since the old data then has less time to pull the other bit line down, but it brings back the overlap of wen with precharge at ff (50 ps from pre_b at 90% to wen at 10%, at 1.98 V and -40 C), so it was not taken. A word-line cut that tracks the cell, such as a replica column, is the lever left for the read swing. The power row stays open in `signoff/pending` with the figure of attempt 4.
+The read still discharges its bit line nearly fully, because the isolation PMOS let the sense amplifier pull the low bit line until sae passes about three quarters of vdd, and the word line falls four gates after sae_n. A supply per leaf on the schematic column, with each net's extracted capacitance lumped to ground (edited copy of the power deck, 261.7 uW in all), puts the columns' share at 69.4 uW in the precharge, 51.7 uW in the output latches, 29.8 uW in the sense amplifiers and 6.4 uW in the cells. At tt a read still takes its low bit line to 0.15 V, because the tt cell is about 2.5 times faster than the ss cell that sets the chain. Gating wen from clk_d and clk again would save 8.7 uW, since the old data then has less time to pull the other bit line down, but it brings back the overlap of wen with precharge at ff (50 ps from pre_b at 90% to wen at 10%, at 1.98 V and -40 C), so it was not taken. A word-line cut that tracks the cell, such as a replica column, is the lever left for the read swing. With the chain later made four 0.27 um stages (see below), the macro draws 262.7 uW in the CI run, and the power row stays open in `signoff/pending` with that figure.
 
 ## Planted sense-chain fault gave no figure
 With a chain of two 0.45 um stages, shorting both left sae_n falling straight after clk_d. The read word line is cut by sae_n, so it never rose at the far column, dout never moved, and the read bench's word-line and access measures found nothing. A run without figures is no catch. The chain is now four 0.27 um stages with the same delay, and the planted fault drops two of them, so the word line still rises and the split falls to a few tens of millivolts.
