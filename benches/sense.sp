@@ -16,7 +16,7 @@ rblb sourceblb blb 200
 vsae sourcesae 0 pulse(0 {vdd} 1.5n 150p 150p 2n 4n)
 rsae sourcesae sae 200
 
-xsa bl blb sae s sb vdd 0 sense_amp
+xsa bl blb sae 0 s sb vdd 0 sense_amp
 xol s sb sae dout vdd 0 out_latch
 cdout dout 0 10f
 

@@ -71,6 +71,7 @@ set y_label(pre_b) [label_y precharge pre_b]
 set y_label(precharge_vdd) [label_y precharge vdd]
 set y_label(wen) [label_y write_driver wen]
 set y_label(sae) [label_y sense_amp sae]
+set y_label(write) [label_y sense_amp write]
 set y_label(sense_vdd) [label_y sense_amp vdd]
 cellname rename (UNNAMED) column
 load column
@@ -142,6 +143,7 @@ lappend ports \
     d metal4 $x_d 0.3 \
     db metal4 $x_db 0.3 \
     sae metal3 [expr {$width / 2.0}] [expr {$y_sense + $y_label(sae)}] \
+    write metal3 [expr {$width / 2.0}] [expr {$y_sense + $y_label(write)}] \
     dout metal2 1.215 0.3 \
     vdd metal4 $x_strap [expr {$height / 2.0}] \
     vss metal2 [expr {$width / 2.0}] [expr {$y_array + 1.6}]

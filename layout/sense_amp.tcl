@@ -88,7 +88,9 @@ set y_up [expr {$y_cross_high + 0.355}]
 set y_vdd [expr {$y_up + $w_up + 0.45}]
 set y_iso [expr {$y_vdd + 0.4}]
 set y_sae [expr {$y_iso + $w_iso + 0.36}]
-set height [expr {$y_sae + 0.6}]
+set y_write [expr {$y_sae + 0.52}]
+set y_write_bar [expr {$y_write + $w_iso + 0.36}]
+set height [expr {$y_write_bar + 0.6}]
 
 # SUBSTRATE TAP AND VSS RAIL
 rect metal1 0 0 $width $y_rail
@@ -194,14 +196,37 @@ foreach x [list $x_sae [mirror $x_sae]] {
 rect metal2 [expr {$x_sae - 0.07}] 0 [expr {$x_sae + 0.07}] $y_tail_bar
 rect metal3 0 [expr {$y_sae - 0.2}] $width [expr {$y_sae + 0.2}]
 
-# Bit lines from the top edge down to the isolation devices
-foreach x [list $x_bl [mirror $x_bl]] {
-    set xc [expr {$x < $center ? $x + 0.02 : $x - 0.02}]
-    rect locali [expr {$xc - 0.085}] $y_top [expr {$xc + 0.085}] [expr {$y_top + 0.35}]
-    li_m1 $xc [expr {$y_top + 0.2}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y_top + 0.04}] [expr {$x + 0.13}] [expr {$y_top + 0.36}]
-    m1_m2 $x [expr {$y_top + 0.2}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y_top + 0.04}] [expr {$x + 0.13}] $height
+# WRITE CUT-OFF DEVICES
+# In series with the isolation devices and off through a write cycle. The inner node runs down
+# in li at the outer contact column, and the bit line comes in at the inner contact.
+foreach x [list [expr {$x_bl + 0.02}] [mirror [expr {$x_bl + 0.02}]]] {
+    rect locali [expr {$x - 0.085}] [expr {$y_iso + $w_iso}] [expr {$x + 0.085}] $y_write
+}
+set y_top [expr {$y_write + $w_iso}]
+both pdiff [expr {$x_bl - 0.125}] $y_write [expr {$x_iso_drain + 0.145}] $y_top
+both poly $x_iso_gate [expr {$y_write - 0.13}] [expr {$x_iso_gate + 0.15}] [expr {$y_write_bar + 0.165}]
+diff_contact pdiffc [expr {$x_bl + 0.02}] $y_write $y_top
+diff_contact pdiffc [mirror [expr {$x_bl + 0.02}]] $y_write $y_top
+diff_contact pdiffc $x_iso_drain $y_write $y_top
+diff_contact pdiffc [mirror $x_iso_drain] $y_write $y_top
+
+# write bar over the cut-off gates, strapped to metal3
+rect poly $x_iso_gate [expr {$y_write_bar - 0.165}] [mirror $x_iso_gate] [expr {$y_write_bar + 0.165}]
+foreach x [list $x_sae [mirror $x_sae]] {
+    poly_contact $x $y_write_bar
+    li_m1 $x $y_write_bar
+    m1_m2 $x $y_write_bar
+    m2_m3 $x $y_write_bar
+}
+rect metal3 0 [expr {$y_write_bar - 0.2}] $width [expr {$y_write_bar + 0.2}]
+
+# Bit lines from the top edge, over to the inner contacts
+set y [expr {$y_write + $w_iso / 2.0}]
+foreach x [list $x_bl [mirror $x_bl]] xc [list $x_iso_drain [mirror $x_iso_drain]] {
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $height
+    rect metal2 [expr {min($x, $xc) - 0.13}] [expr {$y - 0.16}] [expr {max($x, $xc) + 0.13}] [expr {$y + 0.16}]
+    li_m1 $xc $y
+    m1_m2 $xc $y
 }
 
 # vss through the middle, as in the array
@@ -209,13 +234,14 @@ rect metal2 [expr {$center - 0.13}] 0 [expr {$center + 0.13}] $height
 m1_m2 $center 0.15
 
 # N-WELL
-rect nwell -0.1 [expr {$y_up - 0.3}] [expr {$width + 0.1}] [expr {$y_iso + $w_iso + 0.2}]
+rect nwell -0.1 [expr {$y_up - 0.3}] [expr {$width + 0.1}] [expr {$y_write + $w_iso + 0.2}]
 
 # PORTS
 set ports [list \
     bl metal2 $x_bl [expr {$height - 0.2}] \
     blb metal2 [mirror $x_bl] [expr {$height - 0.2}] \
     sae metal3 $center $y_sae \
+    write metal3 $center $y_write_bar \
     s metal2 $x_bl 0.3 \
     sb metal2 [mirror $x_bl] 0.3 \
     vdd metal1 0.4 $y_vdd \

@@ -1,7 +1,7 @@
 * CLOCK PHASES AND ENABLES
 * Pull-ups are 0.18 um long, because at ff 105 C a 0.15 um PMOS that is off in idle leaks 5 to
 * 200 times more. Widths on the timed edges are a third up to make up the drive.
-.subckt control clk we_l clk_d sae_n pre_b wl_en wen len lenb vdd vss
+.subckt control clk we_l clk_d wl_cut_n pre_b wl_en wen len lenb vdd vss
 
 * NON-OVERLAP DELAY
 * Every stage pairs a strong short device for the rising clk edge with a weak 0.35 um one for the
@@ -17,9 +17,9 @@ xprenor clk_d clk pre_n vdd vss nor2 wn=1.26 wp=5.0 lnmos=0.15 lpmos=0.18    $ w
 xpredrv pre_n pre_b vdd vss inv wn=3.0 wp=13.0 lnmos=0.15 lpmos=0.18         $ 48 precharge gates and 38 um of wire, high before any word line
 
 * WORD-LINE ENABLE
-* On a read the word line falls as soon as the sense amplifier fires (sae_n low), so the cell
-* stops discharging its bit line. A full swing on every read cost 18 uW at tt.
-xwlnand clk_d clk sae_n wl_n vdd vss nand3 wn=1.68 wp=1.68 lnmos=0.15 lpmos=0.18   $ clk_d at the top of the stack, it arrives last on the rising edge
+* On a read the word line falls on wl_cut_n from the sense chain, so the cell stops discharging
+* its bit line. A full swing on every read cost about 10 uW at tt.
+xwlnand clk_d clk wl_cut_n wl_n vdd vss nand3 wn=1.68 wp=1.68 lnmos=0.15 lpmos=0.18   $ clk_d at the top of the stack, it arrives last on the rising edge
 xwldrv wl_n wl_en vdd vss inv wn=2.0 wp=5.0 lnmos=0.15 lpmos=0.18            $ 16 row gates, 51 um of decoder wire and the wen gate
 
 * WRITE ENABLE

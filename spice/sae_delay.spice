@@ -1,16 +1,20 @@
 * SENSE-ENABLE DELAY
 * Pull-ups outside the chain are 0.18 um long against leakage at ff 105 C, as in the control.
-.subckt sae_delay clk clk_d rd sae_n sae vdd vss
+.subckt sae_delay clk clk_d rd wl_cut_n sae_n sae vdd vss
 
 * CHAIN
-* Four 0.27 um stages rather than two long ones, so that losing a pair still lets the word line
-* rise. sae follows the word line at the far column by 0.30 ns at ss and sf, 0.25 ns at fs,
-* 0.22 ns at tt and 0.19 ns at ff, where the cell current is highest (read bench, extracted
-* column, at each corner).
-xchain1 clk_d chain1 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27   $ delay stage, minimum width
-xchain2 chain1 chain2 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27  $ delay stage, minimum width
-xchain3 chain2 chain3 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27  $ delay stage, minimum width
-xchain4 chain3 chain4 vdd vss inv wn=0.42 wp=0.84 lnmos=0.27 lpmos=0.27  $ delay stage, minimum width
+* Four 0.25 um stages rather than two long ones, so that losing a pair still lets the word line
+* rise.
+xchain1 clk_d chain1 vdd vss inv wn=0.42 wp=0.84 lnmos=0.25 lpmos=0.25   $ delay stage, minimum width
+xchain2 chain1 chain2 vdd vss inv wn=0.42 wp=0.84 lnmos=0.25 lpmos=0.25  $ delay stage, minimum width
+xchain3 chain2 chain3 vdd vss inv wn=0.42 wp=0.84 lnmos=0.25 lpmos=0.25  $ delay stage, minimum width
+xchain4 chain3 chain4 vdd vss inv wn=0.42 wp=0.84 lnmos=0.25 lpmos=0.25  $ delay stage, minimum width
+
+* READ WORD-LINE CUT
+* Taken two stages before sae, so the word line falls about as sae rises at ss and the bit line
+* stops near 1 V at tt instead of at ground. The split is held on the bit lines once the word
+* line is off.
+xcut chain2 clk rd wl_cut_n vdd vss nand3 wn=1.26 wp=0.84 lnmos=0.15 lpmos=0.18
 
 * GATE AND DRIVE
 xgate chain4 clk rd sae_n vdd vss nand3 wn=1.26 wp=0.84 lnmos=0.15 lpmos=0.18  $ chain at the top of the stack, it arrives last

@@ -45,8 +45,8 @@ def core():
         out.append(f"xld{bit} din{bit} len lenb d{bit} db{bit} vdd_latch vss dlatch")
 
     out += ["", "* CLOCKS AND ENABLES",
-            "xctl clk we_l clk_d sae_n pre_b wl_en wen len lenb vdd_control vss control",
-            "xsae clk clk_d we_lb sae_n sae vdd_sense vss sae_delay"]
+            "xctl clk we_l clk_d wl_cut_n pre_b wl_en wen len lenb vdd_control vss control",
+            "xsae clk clk_d we_lb wl_cut_n sae_n sae vdd_sense vss sae_delay"]
 
     out += ["", "* ROW DECODER",
             "xdec la0 la0b la1 la1b la2 la2b la3 la3b wl_en",
@@ -56,7 +56,7 @@ def core():
     for column in range(BITS):
         lines = " ".join(word_line(row, column) for row in range(WORDS))
         out.append(f"xcol{column} {lines}")
-        out.append(f"+ pre_b wen d{column} db{column} sae dout{column} vdd_column vss column")
+        out.append(f"+ pre_b wen d{column} db{column} sae we_l dout{column} vdd_column vss column")
 
     out += ["", "* WORD-LINE STRAP BETWEEN COLUMNS",
             f"* metal1, {STRAP_SHEET_OHMS} ohm per square, {STRAP_LENGTH_UM} um long and {STRAP_WIDTH_UM} um wide"

@@ -56,7 +56,18 @@ Once the power bench toggled every dout bit on every read and flipped every writ
 
 Attempt 2 cost more in the control block (11 uW) than it saved in the columns and was withdrawn, with its port. A fifth trial, after review P1-a, cut the read word line from its own two 0.38 um stages after clk_d instead of from sae_n. The bit line at fs then stopped at 0.69 V instead of 0.26 V, but the macro drew 263.1 uW at tt (edited copy of the power deck), so the read swing is a small part of the columns' power. It also moved a port of the control and was withdrawn. Attempt 3 missed the 2 ns access that we keep at ss, because the slower sae edge delayed the latch, so attempt 4 stands. Two other trials were not taken. Trimming the pre_b driver to 2.0/8.4 um saved 1.4 uW. Sizing the word-line cut path for speed (row NAND pull-up 2.2 um, driver pull-down 2.0 um, wl_en pull-down 4.0 um) loaded the row node, so the word line rose 0.13 ns later while the cut came sooner, and the split at ss fell to 8 mV.
 
-The read still discharges its bit line nearly fully, because the isolation PMOS let the sense amplifier pull the low bit line until sae passes about three quarters of vdd, and the word line falls four gates after sae_n. A supply per leaf on the schematic column, with each net's extracted capacitance lumped to ground (edited copy of the power deck, 261.7 uW in all), puts the columns' share at 69.4 uW in the precharge, 51.7 uW in the output latches, 29.8 uW in the sense amplifiers and 6.4 uW in the cells. At tt a read still takes its low bit line to 0.15 V, because the tt cell is about 2.5 times faster than the ss cell that sets the chain. Gating wen from clk_d and clk again would save 8.7 uW, since the old data then has less time to pull the other bit line down, but it brings back the overlap of wen with precharge at ff (50 ps from pre_b at 90% to wen at 10%, at 1.98 V and -40 C), so it was not taken. A word-line cut that tracks the cell, such as a replica column, is the lever left for the read swing. With the chain later made four 0.27 um stages (see below), the macro draws 262.7 uW in the CI run, and the power row stays open in `signoff/pending` with that figure.
+The read still discharged its bit line nearly fully, and we first put this down to the sense amplifier pulling the low bit line through the isolation PMOS. That was wrong (see the next section): the cell itself takes the bit line down, because the word line falls four gates after sae_n. A supply per leaf on the schematic column, with each net's extracted capacitance lumped to ground (edited copy of the power deck, 261.7 uW in all), puts the columns' share at 69.4 uW in the precharge, 51.7 uW in the output latches, 29.8 uW in the sense amplifiers and 6.4 uW in the cells. At tt a read still takes its low bit line to 0.15 V, because the tt cell is about 2.5 times faster than the ss cell that sets the chain. Gating wen from clk_d and clk again would save 8.7 uW, since the old data then has less time to pull the other bit line down, but it brings back the overlap of wen with precharge at ff (50 ps from pre_b at 90% to wen at 10%, at 1.98 V and -40 C), so it was not taken. A word-line cut that tracks the cell, such as a replica column, is the lever left for the read swing. With the chain later made four 0.27 um stages (see below), the macro drew 262.7 uW in the CI run of that tree.
+
+## Read and write swings on s and sb
+Waveforms of the read bench at tt (column 15, word 15) showed where the columns' power went. On a read, the low bit line was at 0.80 V when sae reached 0.94 V, while s was still at 1.36 V above it, so the cell and not the sense amplifier discharged the bit line. Driving the sense tail from sae through two local inverters, so the isolation PMOS close before the latch fires, changed neither the bit line (0.07 V at the end) nor the access (1.316 ns against 1.319 ns), and was dropped. On a write, s and sb follow the bit lines through the isolation PMOS, which are on while sae is low, so the write driver also discharged s to 0.82 V and the old data took sb to 1.13 V. s and sb carry 16 fF each in the extraction, as much as a bit line. Three more attempts were measured with edited copies of the power deck at tt, and the last with `signoff sim signoff/zamline.toml power --corner tt`:
+
+| Attempt | Change | Power (uW) | Read at ss |
+|---|---|---|---|
+| 6 | read word-line cut from a minimum NAND3 on the second chain stage | 262.3 | split 323 mV, access 1.94 ns |
+| 7 | the same cut from a 1.26/0.84 um NAND3, which stops the tt bit line near 1.0 V | 252.8 | split 656 mV, access 2.02 ns |
+| 8 | attempt 7 with the chain at 0.25 um, and a write cut-off PMOS in series with each isolation PMOS, gated by we_l | 243.7 | split 309 mV, access 1.93 ns (prototype) |
+
+The minimum NAND3 of attempt 6 cut the word line too slowly to matter (the bit line stopped at 0.30 V instead of 0.07 V). The larger NAND3 of attempt 7 doubled the load on the second chain stage, which moved sae 77 ps later at ss and took the access past 2.0 ns, so the chain went from 0.27 to 0.25 um to give the time back. The write cut-off PMOS are off through a write cycle, and we_l changes only while the input latches are open, when precharge is on, so s and sb share charge with a bit line that is being restored instead of being discharged to ground. The columns went from 152.7 to 128.5 uW, and the input latches from 22.7 to 28.0 uW, because the we latch now drives 32 more gates. Attempt 8 stands. The power row is met, and the plan's 225 uW budget is still missed by about 19 uW.
 
 ## Planted sense-chain fault gave no figure
 With a chain of two 0.45 um stages, shorting both left sae_n falling straight after clk_d. The read word line is cut by sae_n, so it never rose at the far column, dout never moved, and the read bench's word-line and access measures found nothing. A run without figures is no catch. The chain is now four 0.27 um stages with the same delay, and the planted fault drops two of them, so the word line still rises and the split falls to a few tens of millivolts.
