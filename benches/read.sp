@@ -24,9 +24,15 @@
 .meas tran blb1 find v(xdut.xcore.xcol15.blb) when v(xdut.xcore.sae)='0.1 * vdd' rise=1
 .meas tran bl2 find v(xdut.xcore.xcol15.bl) when v(xdut.xcore.sae)='0.1 * vdd' rise=2
 .meas tran blb2 find v(xdut.xcore.xcol15.blb) when v(xdut.xcore.sae)='0.1 * vdd' rise=2
+.meas tran s1 find v(xdut.xcore.xcol15.s) when v(xdut.xcore.sae)='0.1 * vdd' rise=1
+.meas tran sb1 find v(xdut.xcore.xcol15.sb) when v(xdut.xcore.sae)='0.1 * vdd' rise=1
+.meas tran s2 find v(xdut.xcore.xcol15.s) when v(xdut.xcore.sae)='0.1 * vdd' rise=2
+.meas tran sb2 find v(xdut.xcore.xcol15.sb) when v(xdut.xcore.sae)='0.1 * vdd' rise=2
 
 * FIGURES
 .meas tran split param='min(bl1 - blb1, blb2 - bl2) * 1000'
+* The sense latch sees s and sb, which lag the bit lines through the isolation and write cut-off PMOS.
+.meas tran latch_split param='min(s1 - sb1, sb2 - s2) * 1000'
 .meas tran access param='max(tout1 - tclk1, tout2 - tclk2) * 1e9'
 .meas tran wl_delay param='max(twl1 - tclk1, twl2 - tclk2) * 1e9'
 .meas tran sae_delay param='max(tsae1 - tclk1, tsae2 - tclk2) * 1e9'

@@ -1,7 +1,7 @@
 * CLOCK PHASES AND ENABLES
 * Pull-ups are 0.18 um long, because at ff 105 C a 0.15 um PMOS that is off in idle leaks 5 to
 * 200 times more. Widths on the timed edges are a third up to make up the drive.
-.subckt control clk we_l clk_d wl_cut_n pre_b wl_en wen len lenb vdd vss
+.subckt control clk we_l clk_d wl_cut_n pre_b wl_en wen write_cut len lenb vdd vss
 
 * NON-OVERLAP DELAY
 * Every stage pairs a strong short device for the rising clk edge with a weak 0.35 um one for the
@@ -27,6 +27,12 @@ xwldrv wl_n wl_en vdd vss inv wn=2.0 wp=5.0 lnmos=0.15 lpmos=0.18            $ 1
 * clk_d it rose within 10 ps of pre_b reaching 90% of vdd at ff.
 xwenand wl_en we_l wen_n vdd vss nand2 wn=1.26 wp=1.68 lnmos=0.15 lpmos=0.18 $ wl_en at the top of the stack
 xwendrv wen_n wen vdd vss inv wn=3.0 wp=5.0 lnmos=0.15 lpmos=0.18            $ 32 write-driver gates and 38 um of wire, quick fall
+
+* WRITE CUT-OFF
+* High from the end of precharge to its start again, on writes only. Held up by we_l alone it stayed
+* up through the next precharge whenever we changed early, and left s or sb low into a read.
+xwcnand pre_b we_l write_n vdd vss nand2 wn=1.26 wp=0.84 lnmos=0.15 lpmos=0.18   $ pre_b at the top of the stack
+xwcdrv write_n write_cut vdd vss inv wn=1.0 wp=2.6 lnmos=0.15 lpmos=0.18         $ 32 cut-off gates and 38 um of metal3
 
 * LATCH ENABLE
 xlennor clk_d clk latch_open vdd vss nor2 wn=0.42 wp=1.26 lnmos=0.15 lpmos=0.18  $ small, the latches are meant to open late

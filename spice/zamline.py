@@ -45,7 +45,7 @@ def core():
         out.append(f"xld{bit} din{bit} len lenb d{bit} db{bit} vdd_latch vss dlatch")
 
     out += ["", "* CLOCKS AND ENABLES",
-            "xctl clk we_l clk_d wl_cut_n pre_b wl_en wen len lenb vdd_control vss control",
+            "xctl clk we_l clk_d wl_cut_n pre_b wl_en wen write_cut len lenb vdd_control vss control",
             "xsae clk clk_d we_lb wl_cut_n sae_n sae vdd_sense vss sae_delay"]
 
     out += ["", "* ROW DECODER",
@@ -56,7 +56,7 @@ def core():
     for column in range(BITS):
         lines = " ".join(word_line(row, column) for row in range(WORDS))
         out.append(f"xcol{column} {lines}")
-        out.append(f"+ pre_b wen d{column} db{column} sae we_l dout{column} vdd_column vss column")
+        out.append(f"+ pre_b wen d{column} db{column} sae write_cut dout{column} vdd_column vss column")
 
     out += ["", "* WORD-LINE STRAP BETWEEN COLUMNS",
             f"* metal1, {STRAP_SHEET_OHMS} ohm per square, {STRAP_LENGTH_UM} um long and {STRAP_WIDTH_UM} um wide"

@@ -21,9 +21,9 @@ Inputs must be stable from 2 ns before the rising edge to 1 ns after it. The tim
 
 clk_d is clk delayed by four inverters, each strong for the rising edge and weak (0.35 um) for the falling one. Precharge is on while clk and clk_d are both low, and the word line and wen only while both are high, so the two never overlap. The 21 input latches are transparent while precharge is on, so they close at the rising edge and open again only after the word line and wen have fallen.
 
-On a write, wen rises with the word line and the write drivers pull one bit line of every column to ground for the rest of the high phase. On a read, sae rises after a four-stage chain from clk_d, gated by the latched read. The isolation PMOS cut the bit lines off as sae rises, the latch resolves, and the output latch takes the result while sae is high. The read word line falls four gates after the sense amplifier fires (sae_n low). The falling clk edge drops the word line, wen and sae together.
+On a write, wen rises with the word line and the write drivers pull one bit line of every column to ground for the rest of the high phase. On a read, sae rises after a four-stage chain from clk_d, gated by the latched read. The isolation PMOS cut the bit lines off as sae rises, the latch resolves, and the output latch takes the result while sae is high. The falling clk edge drops the word line, wen and sae together.
 
-A read still takes the low bit line to about 0.15 V at tt, because the chain is timed for the ss cell, which is about 2.5 times slower, and the sense amplifier pulls about 0.2 V more through its isolation PMOS.
+The read word line is cut from the second stage of the same chain (wl_cut_n), so at ss it falls about as sae rises, and the split is then held on the bit lines. At tt the low bit line stops near 1.2 V instead of at ground. Each sense amplifier also has a write cut-off PMOS in series with each isolation PMOS, on the column's write port. The control drives it with write_cut, the latched write enable gated by pre_b, so it is high from the end of precharge to the falling edge on writes only. The write drivers then never discharge s and sb, which carry about as much capacitance as a bit line, and s and sb are restored with the bit lines before every access.
 
 ## Bitcell
 
@@ -46,7 +46,7 @@ The cell is drawn at these sizes in 2.43 by 3.2 um (7.78 um2), and it tiles by m
 
 ## Column
 
-The column stacks, from the bottom, the output latch, the sense amplifier with its isolation PMOS, the write driver, 16 bitcells in mirrored pairs and the precharge-equalize, in 2.43 by 93.8 um. Sixteen columns abut along the word line. The sense amplifier's input pair lies side by side in one diffusion, with the tail's two fingers between them. The two halves are mirror images about the column's centre line with the same poly direction, s and sb are routed alike, and dummy poly lies beside both ends of the pair. A metal4 line on the left edge joins every vdd rail, and the write data d and db come down on metal4 to the bottom edge.
+The column stacks, from the bottom, the output latch, the sense amplifier with its isolation and write cut-off PMOS, the write driver, 16 bitcells in mirrored pairs and the precharge-equalize, in 2.43 by 95.7 um. Sixteen columns abut along the word line. The sense amplifier's input pair lies side by side in one diffusion, with the tail's two fingers between them. The two halves are mirror images about the column's centre line with the same poly direction, s and sb are routed alike, and dummy poly lies beside both ends of the pair. A metal4 line on the left edge joins every vdd rail, and the write data d and db come down on metal4 to the bottom edge.
 
 ![Column layout, in four pieces from the bottom](column.png)
 
@@ -110,11 +110,11 @@ The butterfly and the read waveforms come from `make plots` (the snm bench at sf
 |---|---|
 | precharge | two precharge PMOS and an equalizer, 0.5/0.15 |
 | write driver | per bit line an NMOS stack, wen next to the bit line, 1.0/0.15 |
-| sense amplifier | isolation PMOS 1.0/0.15, cross-coupled PMOS 1.0/0.15, input pair 2.0/0.30, tail 2.0/0.15 |
+| sense amplifier | write cut-off PMOS 1.0/0.15 in series with isolation PMOS 1.0/0.15, cross-coupled PMOS 1.0/0.15, input pair 2.0/0.30, tail 2.0/0.15 |
 | output latch | sense gates 1.0 and 0.5 wide, off while sae is low; set and reset inverters; NAND-NAND latch 1.0/0.5; dout = NAND(set_b, qob) |
 | decoder | two 2-to-4 predecoders, NAND3 per row with wl_en, word-line driver 2.6/0.18 over 1.0/0.15 |
 | control | non-overlap chain, pre_b (13 um driver), wl_en, wen, latch enables; logic PMOS 0.18 um long |
-| sense-enable delay | four 0.42/0.27 inverters, NAND3 with clk and the latched read, three drivers to 16/6 um |
+| sense-enable delay | four 0.42/0.25 inverters, NAND3 with clk and the latched read, three drivers to 16/6 um; word-line cut NAND3 on the second stage |
 
 ## Limits of this release
 

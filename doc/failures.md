@@ -65,9 +65,12 @@ Waveforms of the read bench at tt (column 15, word 15) showed where the columns'
 |---|---|---|---|
 | 6 | read word-line cut from a minimum NAND3 on the second chain stage | 262.3 | split 323 mV, access 1.94 ns |
 | 7 | the same cut from a 1.26/0.84 um NAND3, which stops the tt bit line near 1.0 V | 252.8 | split 656 mV, access 2.02 ns |
-| 8 | attempt 7 with the chain at 0.25 um, and a write cut-off PMOS in series with each isolation PMOS, gated by we_l | 243.7 | split 309 mV, access 1.93 ns (prototype) |
+| 8 | attempt 7 with the chain at 0.25 um, and a write cut-off PMOS in series with each isolation PMOS, gated by we_l | 243.7 | split 309 mV, access 1.93 ns |
 
-The minimum NAND3 of attempt 6 cut the word line too slowly to matter (the bit line stopped at 0.30 V instead of 0.07 V). The larger NAND3 of attempt 7 doubled the load on the second chain stage, which moved sae 77 ps later at ss and took the access past 2.0 ns, so the chain went from 0.27 to 0.25 um to give the time back. The write cut-off PMOS are off through a write cycle, and we_l changes only while the input latches are open, when precharge is on, so s and sb share charge with a bit line that is being restored instead of being discharged to ground. The columns went from 152.7 to 128.5 uW, and the input latches from 22.7 to 28.0 uW, because the we latch now drives 32 more gates. Attempt 8 stands. The power row is met, and the plan's 225 uW budget is still missed by about 19 uW.
+The minimum NAND3 of attempt 6 cut the word line too slowly to matter (the bit line stopped at 0.30 V instead of 0.07 V). The larger NAND3 of attempt 7 doubled the load on the second chain stage, which moved sae 77 ps later at ss and took the access past 2.0 ns, so the chain went from 0.27 to 0.25 um to give the time back. The write cut-off PMOS are off through a write cycle, so s and sb keep their precharged level instead of being discharged to ground with the bit line. The columns went from 152.7 to 128.5 uW, and the input latches from 22.7 to 28.0 uW, because the we latch drove 32 more gates.
+
+## Write cut-off left s or sb low after a read
+In attempt 8 the cut-off gates took we_l straight from the input latch. we_l changes when the latches open, at the start of precharge, so after a read followed by a write (or by a read whose we changed early in the low phase, as in the timing bench) the cut-off closed before the low node had recharged through two series PMOS. At sf the low node was still at 0.15 V 2 ns before the next edge, and the next read's latch saw 92 mV instead of 225 mV (review P2-1, edited copies of the read deck with we low only inside the setup and hold window). The cut-off gates now take write_cut = we_l AND pre_b from the control, which is low whenever precharge is on, so s and sb are restored before every access. The same read then gave 164 mV at the latch. The extra driver costs 6.6 uW in the control and saves 4.3 uW in the input latches, and the macro draws 245.6 uW at tt (`signoff sim signoff/zamline.toml power --corner tt`). The power row is met, and the plan's 225 uW budget is missed by about 21 uW.
 
 ## Planted sense-chain fault gave no figure
 With a chain of two 0.45 um stages, shorting both left sae_n falling straight after clk_d. The read word line is cut by sae_n, so it never rose at the far column, dout never moved, and the read bench's word-line and access measures found nothing. A run without figures is no catch. The chain is now four 0.27 um stages with the same delay, and the planted fault drops two of them, so the word line still rises and the split falls to a few tens of millivolts.
