@@ -2,12 +2,14 @@ PYTHON ?= python3
 VENV := build/venv
 CORES ?= $(shell nproc)
 
-# A whole-macro ngspice run holds about 2.5 GB, so the sign-off runs no more at once than memory allows.
+# A whole-macro ngspice run holds about 2.5 GB, so the sign-off runs no more at once than memory
+# allows, and never more than six on a 24 GB machine.
 RUN_MB := 2500
 HEADROOM_MB := 6000
+MAX_RUNS := 6
 MEMORY_MB := $(shell awk '/MemAvailable/ {print int($$2 / 1024)}' /proc/meminfo)
 MEMORY_JOBS := $(shell echo $$(( ($(MEMORY_MB) - $(HEADROOM_MB)) / $(RUN_MB) )))
-JOBS ?= $(shell j=$(MEMORY_JOBS); [ $$j -gt $(CORES) ] && j=$(CORES); [ $$j -lt 1 ] && j=1; echo $$j)
+JOBS ?= $(shell j=$(MEMORY_JOBS); [ $$j -gt $(CORES) ] && j=$(CORES); [ $$j -gt $(MAX_RUNS) ] && j=$(MAX_RUNS); [ $$j -lt 1 ] && j=1; echo $$j)
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
