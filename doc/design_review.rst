@@ -5,7 +5,8 @@ The plan was reviewed before design work by working concrete cases through it. E
 below with its failing case, its severity, the fix taken into the design, the row or test that
 covers it, and its state in this tree. Findings DR1 to DR11 come from the first review of the plan.
 DR12 was found here while sizing the bitcell. R2-1 comes from a second review of the plan. DR13 to
-DR21 come from the review of the first whole macro. P1 is the review of the power cuts of this tree.
+DR21 come from the review of the first whole macro. P1 is the review of the first power cuts, and P2
+the review of the read word-line cut and the write cut-off that brought power under its row.
 
 .. list-table::
    :header-rows: 1
@@ -66,14 +67,14 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - medium
      - Input pair 2.0/0.30 um; sense bench with 50 fixed-seed samples at sf and ss, both temperature ends
      - project row sense_offset (sigma at most 15 mV)
-     - built; offset sigma 9.1 to 9.7 mV with the 2.0 um tail, 50 samples (CI run)
+     - built; offset sigma 8.9 to 11.0 mV with the 2.0 um tail and the write cut-off, 50 samples (CI run)
    * - DR8
      - A read swings the bit line fully, not a few hundred millivolts, so the energy was misstated
      - low
      - Word line up for the high phase; power budget counts a full swing (155 uW); early word-line cut
        kept as the lever above 200 uW
      - power row
-     - open; the read word line falls once sae fires, and the extracted macro draws 262.7 uW at tt with toggling data (CI run); see DR13 and P1-a
+     - fixed; the read word line is cut two chain stages before sae, and the extracted macro draws 245.6 uW at tt with toggling data (CI run); see DR13 and P2
    * - DR9
      - A 33-minute CI misses the 30-minute aim
      - medium
@@ -113,7 +114,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
        sense-enable delay, decoder, columns) gives the breakdown. The output latch was halved and its
        set and reset gates became inverters, and the sense tail went from 4.0 to 2.0 um
      - power row (extracted column); tests/test_sequence.py asserts the flips and the dout toggles
-     - open; 262.7 uW at tt on the extracted macro (CI run), over the 250 uW row and the 225 uW budget; five attempts in the design failures note; listed in signoff/pending
+     - fixed for the row; 245.6 uW at tt on the extracted macro (CI run), inside the 250 uW row and over the 225 uW budget (P2-4); eight attempts in the design failures note
    * - DR14
      - ff, 1.98 V, 105 C: the word lines had no resistance, so "far-end" figures were taken at the
        driver; an unstrapped poly word line would lose most of the far column's split
@@ -184,7 +185,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - Proposed: end the read word line with its own short self-timed pulse, sized for 150 to 200 mV
        of split at fs, and take the cut off sae_n
      - power row
-     - open; a trial of the self-timed cut gave 263.1 uW (design failures note); listed in signoff/pending with 262.7 uW
+     - fixed differently; a self-timed cut gave 263.1 uW, and the cut now comes from the second chain stage, with the write cut-off of P2-1 (245.6 uW, CI run)
    * - P1-b
      - ss, 1.62 V, -40 C: with the smaller output latch, dout is valid 0.83 to 0.88 ns after sae,
        against 0.55 ns in the plan's budget, and access was 2.03 ns
@@ -207,7 +208,7 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - low
      - The patch was written again, and drops two of the chain's four stages
      - faults check of the zamline configuration
-     - fixed; caught by spec:split, 1.0 mV at ss and at most 35.5 mV (CI run)
+     - fixed; the patch was written again for the 0.25 um chain and is caught by spec:split, at most 48 mV at tt, ff and sf, while at ss and fs the faulty read never moved dout (CI run)
    * - P1-e
      - ff, 1.98 V, 105 C, idle: the single set and reset NMOS leak 0.08 nA a bit more than the
        stacked NAND gates did
@@ -215,6 +216,44 @@ DR21 come from the review of the first whole macro. P1 is the review of the powe
      - None; the hold bench figure is refreshed
      - hold_leakage stretch row
      - accepted; 3.4 nA per bit at ff (CI run)
+   * - P2-1
+     - sf, 1.62 V, -40 C, a read after a read with we low only inside the setup and hold window: the
+       write cut-off took we_l straight from the input latch, which rises at the start of precharge,
+       so the low node of the last read stayed at 0.15 V into the next cycle, and the sense latch
+       saw 92 mV at sae 10% where it saw 225 mV before the cut-off
+     - high
+     - The cut-off takes write_cut = we_l AND pre_b from the control, low whenever precharge is on, so
+       s and sb are restored before every access (164 mV at the latch in the same case, edited copy
+       of the read deck)
+     - setup_hold row (read after read at every corner); latch_split printed by the read bench
+     - fixed; setup_hold 0 errors at every corner, latch split at least 88 mV (fs) at sae 10% (CI run)
+   * - P2-2
+     - ss, 1.62 V, -40 C: s and sb follow the bit lines through two PMOS in series, so the latch sees
+       less split than the bit lines show (96 mV at sae 10% on the first read, against 158 mV before
+       the cut-off)
+     - medium
+     - None. A 2.0 um cut-off device gave 108 mV (one more micrometre of sense-amplifier height and
+       about 3 uW). The least latch split is eight times the sense offset sigma
+     - latch_split printed by the read bench at every corner; sense_offset row
+     - accepted; latch split 88 mV (fs) to 164 mV (sf), offset sigma 8.9 to 11.0 mV (CI run)
+   * - P2-3
+     - sf, 1.62 V, -40 C: the far word line peaks at 1.21 V in a pulse 0.26 ns wide at 50%, and at ff
+       it falls 5 ps after sae reaches 50%; the plan's split, I_read x (t_sae - t_WL,far) / C_bl,
+       holds only while the word line falls after sae
+     - medium
+     - The split row and the read bench measure the split at every corner and in `make crossings`.
+       The read-access model must take the read current at the word line's peak and the earlier of
+       sae and the word line's fall
+     - split row; model_access and model_split once the model is built
+     - open for the model (listed in signoff/pending)
+   * - P2-4
+     - tt: the macro draws 245.6 uW (CI run), inside the 250 uW row but over the plan's 225 uW budget, with
+       less margin than the 20 uW that the wire estimate once moved
+     - medium
+     - None beyond a word-line cut that tracks the cell (replica column), which the specification
+       leaves to later work
+     - power row
+     - accepted
    * - R2-1
      - A March controller launching addr, we and din from rising-edge flops changes them about 0.3 ns
        after the edge at the fast corner, inside the macro's 1 ns input hold, so a write can take the

@@ -25,7 +25,7 @@ Zamline is a 16-word by 16-bit 6T SRAM line buffer for a CMOS image sensor, on S
 
 ## Results
 
-Figures from the CI run of this tree (`make check` on a clean clone with an empty HOME, 4384 s wall on 8 cores with 7 runs at once, beside two runs of `make crossings` for part of the time). The bitcell and the column are drawn in Magic and extracted (capacitance only, with the word-line strap's resistance added between columns). Every whole-macro figure is on the extracted column driven by the schematic decoder, control, sense-enable delay and input latches.
+Figures from the CI run of this tree (`make check` on a clean clone with an empty HOME, 4362 s wall on 8 cores with 6 runs at once). The bitcell and the column are drawn in Magic and extracted (capacitance only, with the word-line strap's resistance added between columns). Every whole-macro figure is on the extracted column driven by the schematic decoder, control, sense-enable delay and input latches.
 
 | Row | Limit | Figure | Netlist |
 |---|---|---|---|
@@ -33,13 +33,13 @@ Figures from the CI run of this tree (`make check` on a clean clone with an empt
 | Read SNM, worst corner (sf, 105 C), 1.62 V | at least 160 mV | 330 mV | extracted bitcell |
 | Read SNM mean - 4 sigma, 200 samples, sf, 1.62 V | at least 60 mV | 298 mV cold, 270 mV hot | extracted bitcell |
 | Write trip mean - 4 sigma, 200 samples, fs, 1.62 V | at least 150 mV | 331 mV cold, 306 mV hot | extracted bitcell |
-| Bit-line split at sense enable, every corner | at least 100 mV | 289 mV (fs) | extracted column with fifteen neighbours |
-| Read access, clock edge to data valid | at most 4 ns | 1.94 ns (ss) | schematic decoder driving the extracted column |
-| Supply power, write and read alternating with toggling data, 50 MHz, 1.8 V, 27 C | at most 250 uW | 262.7 uW, not met | extracted column |
+| Bit-line split at sense enable, every corner | at least 100 mV | 242 mV (fs) | extracted column with fifteen neighbours |
+| Read access, clock edge to data valid | at most 4 ns | 1.92 ns (ss) | schematic decoder driving the extracted column |
+| Supply power, write and read alternating with toggling data, 50 MHz, 1.8 V, 27 C | at most 250 uW | 245.6 uW | extracted column |
 | Hold leakage per bit, ff, 1.98 V, 105 C (stretch) | at most 5 nA | 3.4 nA | extracted column |
 | Model read access against the extracted column | within 15% | not built yet | |
 
-The bitcell and column configurations gave SIGNOFF PASS, with zero DRC errors in both decks and an LVS match. The zamline configuration gave SIGNOFF OPEN: every failure is on the pending list (the power row, the model and the March C- controller), and both planted faults were caught. The whole-macro runs took 47 to 50 minutes each on one core, so CI is well over the 30 minute aim. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 93.8 um (signoff's column.area_um2, 301 um2, is again the box of every layer). The power breakdown by block is in the datasheet.
+The bitcell and column configurations gave SIGNOFF PASS, with zero DRC errors in both decks and an LVS match. The zamline configuration gave SIGNOFF OPEN: every failure is on the pending list (the read-access model and the March C- controller), and both planted faults were caught. The whole-macro runs took 42 to 46 minutes each on one core, so CI is well over the 30 minute aim. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 95.7 um (signoff's column.area_um2, 307 um2, is again the box of every layer). The power breakdown by block is in the datasheet.
 
 The datasheet is in `doc/datasheet.md`, the bitcell sizing search in `doc/window.md`, the read and timing benches over every process, supply and temperature in `doc/crossings.md`, the design review in `doc/design_review.rst` and the design failures met so far in `doc/failures.md`. Items not built or not met yet are listed in `signoff/pending`.
 

@@ -57,31 +57,31 @@ From the CI run of this tree (`make check`, which runs `signoff run` on the zaml
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
 | function_tt, function | 0 errors of 512 | 0 at every corner | tt, ss, ff, sf, fs | extracted column |
-| latch_margin (project) | at least 100 ps | 392 ps (865 ps the most) | ff | extracted column |
+| latch_margin (project) | at least 100 ps | 393 ps (858 ps the most) | ff | extracted column |
 | setup_hold (project) | 0 errors of 96 | 0 at every corner | tt, ss, ff, sf, fs | extracted column |
 | read_snm | at least 160 mV | 330 mV | sf, 1.62 V, 105 C | extracted bitcell |
 | read SNM mean - 4 sigma, 200 samples | at least 60 mV | 298 mV cold, 270 mV hot | sf, 1.62 V | extracted bitcell |
 | write trip mean - 4 sigma, 200 samples | at least 150 mV | 331 mV cold, 306 mV hot | fs, 1.62 V | extracted bitcell |
-| split | at least 100 mV | 289 mV | fs | extracted column, fifteen neighbours |
-| read_access | at most 4 ns | 1.94 ns | ss | schematic decoder, extracted column |
+| split | at least 100 mV | 242 mV | fs | extracted column, fifteen neighbours |
+| read_access | at most 4 ns | 1.92 ns | ss | schematic decoder, extracted column |
 | wl_delay (project) | at most 1.0 ns | 0.81 ns | ss | schematic decoder, extracted column |
-| power | at most 250 uW | 262.7 uW, not met | tt, 1.8 V, 27 C | extracted column |
-| sense_offset (project) | sigma at most 15 mV | 9.7 mV | ss, 105 C, 50 samples | schematic sense amplifier |
+| power | at most 250 uW | 245.6 uW | tt, 1.8 V, 27 C | extracted column |
+| sense_offset (project) | sigma at most 15 mV | 11.0 mV | ss, 105 C, 50 samples | schematic sense amplifier |
 | hold_leakage (stretch) | at most 5 nA per bit | 3.4 nA | ff, 1.98 V, 105 C | extracted column |
 
 The split is taken at sae 10% of vdd at column 15, the farthest from the word-line drivers, on word 15. Read SNM sigma is 11.0 mV cold and 12.1 mV hot, and write trip sigma 27.1 mV cold and 28.3 mV hot. The sense-offset row simulates the sense amplifier alone from its schematic.
 
-Read path at each corner, from the read bench of the same run (column 15, word 15):
+Read path at each corner, from the read bench of the same run (column 15, word 15). The latch split is s - sb at sae 10%, which lags the bit-line split through the isolation and write cut-off PMOS.
 
-| Corner | clk to word line (ns) | clk to sae (ns) | split (mV) | access (ns) |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.57 | 0.79 | 437 | 1.32 |
-| ss, 1.62 V, -40 C | 0.81 | 1.11 | 334 | 1.94 |
-| ff, 1.98 V, 105 C | 0.44 | 0.63 | 490 | 0.98 |
-| sf, 1.62 V, -40 C | 0.77 | 1.07 | 457 | 1.74 |
-| fs, 1.62 V, 105 C | 0.68 | 0.93 | 289 | 1.57 |
+| Corner | clk to word line (ns) | clk to sae (ns) | split (mV) | latch split (mV) | access (ns) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.56 | 0.77 | 347 | 112 | 1.28 |
+| ss, 1.62 V, -40 C | 0.81 | 1.12 | 320 | 90 | 1.92 |
+| ff, 1.98 V, 105 C | 0.43 | 0.60 | 441 | 156 | 0.97 |
+| sf, 1.62 V, -40 C | 0.76 | 1.08 | 576 | 164 | 1.76 |
+| fs, 1.62 V, 105 C | 0.68 | 0.92 | 242 | 88 | 1.56 |
 
-The read bench also ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the timing bench at four worst points, in `doc/crossings.md` (`make crossings`). Every one of the 49 runs met its rows. The least split is 289 mV (fs, 1.62 V, 105 C), and the longest access (1.94 ns) and word-line delay (0.81 ns) are at ss, 1.62 V, -40 C, which are the conditions of the fs and ss sign-off corners.
+The read bench also ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the timing bench at four worst points, in `doc/crossings.md` (`make crossings`). Every one of the 49 runs met its rows. The least split is 242 mV (fs, 1.62 V, 105 C), and the longest access (1.92 ns) and word-line delay (0.81 ns) are at ss, 1.62 V, -40 C, which are the conditions of the fs and ss sign-off corners.
 
 ## Power
 
@@ -89,14 +89,14 @@ The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words hol
 
 | Block | Power (uW) |
 |---|---|
-| input latches | 22.7 |
-| control | 48.8 |
-| sense-enable delay | 28.1 |
-| decoder | 10.3 |
-| 16 columns | 152.7 |
-| total | 262.7 |
+| input latches | 23.7 |
+| control | 55.2 |
+| sense-enable delay | 28.5 |
+| decoder | 9.7 |
+| 16 columns | 128.4 |
+| total | 245.6 |
 
-The total misses the 250 uW row, and the row stays open in `signoff/pending`. Supplies per leaf on the schematic column, with each net's extracted capacitance lumped to ground (an edited copy of the power deck, 261.7 uW in all), split the columns' share into 69.4 uW of precharge, 51.7 uW of output latches, 29.8 uW of sense amplifiers and 6.4 uW of cells. At tt a read still takes its low bit line to 0.15 V, because the chain is timed for the ss cell, which is about 2.5 times slower. The cuts tried so far are in the design failures note.
+The total meets the 250 uW row, and misses the plan's 225 uW budget by about 21 uW. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.2 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
 
 ![Read butterfly](butterfly.png)
 ![Access window](window.png)
@@ -118,4 +118,4 @@ The butterfly and the read waveforms come from `make plots` (the snm bench at sf
 
 ## Limits of this release
 
-The power row is not met (see Power). The read-access model, the SystemVerilog model, the March C- controller and its planted fault are not built. `signoff/pending` lists each.
+The power row is met with 4.4 uW to spare, and the plan's 225 uW budget is not (see Power). The read-access model, the SystemVerilog model, the March C- controller and its planted fault are not built. `signoff/pending` lists each.

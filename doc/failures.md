@@ -73,4 +73,4 @@ The minimum NAND3 of attempt 6 cut the word line too slowly to matter (the bit l
 In attempt 8 the cut-off gates took we_l straight from the input latch. we_l changes when the latches open, at the start of precharge, so after a read followed by a write (or by a read whose we changed early in the low phase, as in the timing bench) the cut-off closed before the low node had recharged through two series PMOS. At sf the low node was still at 0.15 V 2 ns before the next edge, and the next read's latch saw 92 mV instead of 225 mV (review P2-1, edited copies of the read deck with we low only inside the setup and hold window). The cut-off gates now take write_cut = we_l AND pre_b from the control, which is low whenever precharge is on, so s and sb are restored before every access. The same read then gave 164 mV at the latch. The extra driver costs 6.6 uW in the control and saves 4.3 uW in the input latches, and the macro draws 245.6 uW at tt (`signoff sim signoff/zamline.toml power --corner tt`). The power row is met, and the plan's 225 uW budget is missed by about 21 uW.
 
 ## Planted sense-chain fault gave no figure
-With a chain of two 0.45 um stages, shorting both left sae_n falling straight after clk_d. The read word line is cut by sae_n, so it never rose at the far column, dout never moved, and the read bench's word-line and access measures found nothing. A run without figures is no catch. The chain is now four 0.27 um stages with the same delay, and the planted fault drops two of them, so the word line still rises and the split falls to a few tens of millivolts.
+With a chain of two 0.45 um stages, shorting both left sae_n falling straight after clk_d. The read word line is cut by sae_n, so it never rose at the far column, dout never moved, and the read bench's word-line and access measures found nothing. A run without figures is no catch. The chain became four 0.27 um stages with the same delay (0.25 um since attempt 8), and the planted fault drops two of them, so the word line still rises and the split falls to a few tens of millivolts. Since the read word-line cut moved to the second stage, the fault fires sae with the cut, and in the CI run the split fell to at most 48 mV at tt, ff and sf, while at ss and fs the faulty read never moved dout.
