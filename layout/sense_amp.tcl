@@ -61,6 +61,26 @@ proc m2_m3 {x y} {
     square metal3 $x $y 0.2 0.2
 }
 
+# A pair of pass PMOS, mirrored, with their gate bar strapped to a metal3 line across the cell
+proc pass_pair {y_row y_bar} {
+    global x_bl x_iso_gate x_iso_drain x_sae w_iso width
+    set y_top [expr {$y_row + $w_iso}]
+    both pdiff [expr {$x_bl - 0.125}] $y_row [expr {$x_iso_drain + 0.145}] $y_top
+    both poly $x_iso_gate [expr {$y_row - 0.13}] [expr {$x_iso_gate + 0.15}] [expr {$y_bar + 0.165}]
+    foreach x [list [expr {$x_bl + 0.02}] $x_iso_drain] {
+        diff_contact pdiffc $x $y_row $y_top
+        diff_contact pdiffc [mirror $x] $y_row $y_top
+    }
+    rect poly $x_iso_gate [expr {$y_bar - 0.165}] [mirror $x_iso_gate] [expr {$y_bar + 0.165}]
+    foreach x [list $x_sae [mirror $x_sae]] {
+        poly_contact $x $y_bar
+        li_m1 $x $y_bar
+        m1_m2 $x $y_bar
+        m2_m3 $x $y_bar
+    }
+    rect metal3 0 [expr {$y_bar - 0.2}] $width [expr {$y_bar + 0.2}]
+}
+
 cellname rename (UNNAMED) sense_amp
 load sense_amp
 snap internal
@@ -176,25 +196,13 @@ rect locali [expr {$center - 0.235}] [expr {$y_vdd - 0.105}] [expr {$center + 0.
 square mcon $center $y_vdd 0.085 0.085
 
 # ISOLATION DEVICES
-set y_top [expr {$y_iso + $w_iso}]
-both pdiff [expr {$x_bl - 0.125}] $y_iso [expr {$x_iso_drain + 0.145}] $y_top
-both poly $x_iso_gate [expr {$y_iso - 0.13}] [expr {$x_iso_gate + 0.15}] [expr {$y_sae + 0.165}]
-diff_contact pdiffc [expr {$x_bl + 0.02}] $y_iso $y_top
-diff_contact pdiffc [mirror [expr {$x_bl + 0.02}]] $y_iso $y_top
-diff_contact pdiffc $x_iso_drain $y_iso $y_top
-diff_contact pdiffc [mirror $x_iso_drain] $y_iso $y_top
+pass_pair $y_iso $y_sae
 
-# sae bar over the isolation gates, strapped to metal3 and down to the tail
-rect poly $x_iso_gate [expr {$y_sae - 0.165}] [mirror $x_iso_gate] [expr {$y_sae + 0.165}]
+# sae bar down to the tail
 foreach x [list $x_sae [mirror $x_sae]] {
-    poly_contact $x $y_sae
-    li_m1 $x $y_sae
-    m1_m2 $x $y_sae
-    m2_m3 $x $y_sae
     rect metal2 [expr {$x - 0.07}] $y_tail_bar [expr {$x + 0.07}] $y_sae
 }
 rect metal2 [expr {$x_sae - 0.07}] 0 [expr {$x_sae + 0.07}] $y_tail_bar
-rect metal3 0 [expr {$y_sae - 0.2}] $width [expr {$y_sae + 0.2}]
 
 # WRITE CUT-OFF DEVICES
 # In series with the isolation devices and off through a write cycle. The inner node runs down
@@ -202,23 +210,7 @@ rect metal3 0 [expr {$y_sae - 0.2}] $width [expr {$y_sae + 0.2}]
 foreach x [list [expr {$x_bl + 0.02}] [mirror [expr {$x_bl + 0.02}]]] {
     rect locali [expr {$x - 0.085}] [expr {$y_iso + $w_iso}] [expr {$x + 0.085}] $y_write
 }
-set y_top [expr {$y_write + $w_iso}]
-both pdiff [expr {$x_bl - 0.125}] $y_write [expr {$x_iso_drain + 0.145}] $y_top
-both poly $x_iso_gate [expr {$y_write - 0.13}] [expr {$x_iso_gate + 0.15}] [expr {$y_write_bar + 0.165}]
-diff_contact pdiffc [expr {$x_bl + 0.02}] $y_write $y_top
-diff_contact pdiffc [mirror [expr {$x_bl + 0.02}]] $y_write $y_top
-diff_contact pdiffc $x_iso_drain $y_write $y_top
-diff_contact pdiffc [mirror $x_iso_drain] $y_write $y_top
-
-# write bar over the cut-off gates, strapped to metal3
-rect poly $x_iso_gate [expr {$y_write_bar - 0.165}] [mirror $x_iso_gate] [expr {$y_write_bar + 0.165}]
-foreach x [list $x_sae [mirror $x_sae]] {
-    poly_contact $x $y_write_bar
-    li_m1 $x $y_write_bar
-    m1_m2 $x $y_write_bar
-    m2_m3 $x $y_write_bar
-}
-rect metal3 0 [expr {$y_write_bar - 0.2}] $width [expr {$y_write_bar + 0.2}]
+pass_pair $y_write $y_write_bar
 
 # Bit lines from the top edge, over to the inner contacts
 set y [expr {$y_write + $w_iso / 2.0}]
