@@ -107,6 +107,13 @@ doc/bitcell.png: build/layout/bitcell.gds zamline/layout_plot.py
 doc/column.png: build/layout/column.gds zamline/layout_plot.py
 	$(PYTHON) -m zamline.layout_plot $< column $@ --slices 4 --scale 25
 
+.PHONY: shmoo
+
+# Read-access model at every process, supply and temperature beside the crossings' runs, outside CI.
+shmoo: export PATH := $(abspath $(VENV))/bin:$(PATH)
+shmoo: $(VENV)/bin/python all
+	python3 -m zamline.shmoo --jobs $(JOBS) $(KEEP)
+
 .PHONY: crossings
 
 # Read bench over every process, supply and temperature, timing bench at its worst points, outside CI.

@@ -81,6 +81,43 @@ def read_waveforms(folder, out):
     plt.close(figure)
 
 
+def timing_diagram(folder, out):
+    """clk, the input window, word line, sae and dout of one read, with setup, hold and access marked."""
+    corner = window.point_of(Path(folder).name)["corner"]
+    time, values = snm.load_vectors(Path(folder) / "read_waves.txt", len(READ_SIGNALS))
+    time = time * 1e9
+    edge = 30.0  # ns, the rising edge of the read of a 1
+    shown = (time > edge - 4) & (time < edge + 12)
+    rows = [("clk", 0), ("word line, far column", 1), ("sae", 2), ("dout", 5)]
+
+    figure, axes = plt.subplots(len(rows) + 1, 1, figsize=(7, 4.5), sharex=True)
+    inputs = axes[0]
+    inputs.fill_between([edge - 2, edge + 1], 0.2, 0.8, color="C0", alpha=0.3)
+    inputs.plot([edge - 4, edge - 2, edge - 2, edge + 1, edge + 1, edge + 12], [0.5] * 6, color="grey", lw=0.8)
+    inputs.annotate("setup 2 ns", (edge - 1.9, 0.9), fontsize=7)
+    inputs.annotate("hold 1 ns", (edge + 0.1, 0.02), fontsize=7)
+    inputs.set_ylabel("addr, we,\ndin valid", fontsize=7)
+    inputs.set_yticks([])
+    inputs.set_ylim(0, 1.1)
+    for axis, (name, index) in zip(axes[1:], rows):
+        axis.plot(time[shown], values[shown, index], color="C1" if name != "clk" else "black")
+        axis.set_ylabel(name, fontsize=7)
+        axis.set_yticks([0, 1.8])
+        axis.grid(alpha=0.3)
+    for axis in axes:
+        axis.axvline(edge, color="grey", ls=":", lw=0.8)
+
+    after = (time > edge - 1) & (time < edge + 10)
+    clock = time[after][next(i for i, level in enumerate(values[after, 0]) if level > 0.9)]
+    crossing = time[after][next(i for i, level in enumerate(values[after, 5]) if level > 0.9)]
+    axes[-1].annotate(f"access {crossing - clock:.2f} ns", (crossing + 0.2, 0.3), fontsize=7)
+    axes[-1].set_xlabel("time (ns)")
+    axes[0].set_title(f"Read cycle, word 15, column 15, {corner}, 1.8 V, 27 C", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: python3 -m zamline.plots SNM_RUN_FOLDER READ_RUN_FOLDER")
@@ -88,6 +125,7 @@ def main(argv):
         butterfly(argv[1], DOC / "butterfly.png")
         window_plot(DOC / "window.md", DOC / "window.png")
         read_waveforms(argv[2], DOC / "read.png")
+        timing_diagram(argv[2], DOC / "timing.png")
     except (snm.MeasurementError, window.SearchError) as error:
         sys.exit(f"Error: {error}")
 

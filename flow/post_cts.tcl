@@ -1,0 +1,5 @@
+# REPAIR AFTER THE TREE
+set ::clock_tree_built 1
+source $::env(MARCH_SDC)
+repair_timing_helper
+detailed_placement
