@@ -91,12 +91,13 @@ check: $(VENV)/bin/python all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Datasheet plots from the run folders of the snm bench at its worst corner and the read bench at tt.
+# Datasheet plots from the snm bench at its worst corner, the read bench at tt and the mismatch rows' runs.
 plots: export PATH := $(abspath $(VENV))/bin:$(PATH)
 plots: $(VENV)/bin/python all
 	signoff sim signoff/zamline.toml snm --corner sf --at vdd=1.62 --at temp=105 --samples 0 --out build/plots/snm
 	signoff sim signoff/zamline.toml read --corner tt --samples 0 --out build/plots/read
-	python3 -m zamline.plots build/plots/snm/spec/snm/sf_temp_105.0_vdd_1.62 build/plots/read/spec/read/tt
+	signoff sim signoff/zamline.toml snm write sense -j $(JOBS) --out build/plots/mc
+	python3 -m zamline.plots build/plots/snm/spec/snm/sf_temp_105.0_vdd_1.62 build/plots/read/spec/read/tt build/plots/mc/spec
 
 # Layout pictures for the notes, with the column cut into four pieces side by side.
 pictures: doc/bitcell.png doc/column.png

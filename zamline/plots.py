@@ -1,10 +1,11 @@
-"""Datasheet plots from signoff sim run folders: python3 -m zamline.plots SNM_RUN READ_RUN (make plots)."""
+"""Datasheet plots from signoff sim run folders: python3 -m zamline.plots SNM_RUN READ_RUN MISMATCH_RUN (make plots)."""
 
 import re
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -118,14 +119,49 @@ def timing_diagram(folder, out):
     plt.close(figure)
 
 
+def sample_values(folder, pattern, name):
+    """One figure from the post.log of every mismatch sample folder that matches a pattern."""
+    values = []
+    for log in sorted(Path(folder).glob(f"{pattern}_sample_*/post.log")):
+        found = re.findall(rf"(?m)^{name} = (-?[\d.]+)$", log.read_text())
+        if len(found) != 1:
+            raise snm.MeasurementError(f"{log}: no single {name} line")
+        values.append(float(found[0]))
+    if not values:
+        raise snm.MeasurementError(f"{folder}: no samples match {pattern}")
+    return np.array(values)
+
+
+def mismatch_histograms(folder, out):
+    """Read SNM, write trip and sense offset over the mismatch samples of one signoff sim run."""
+    panels = [("snm", "sf_temp_{temp}_vdd_1.62", "read_snm", "read SNM, sf, 1.62 V (mV)", 60),
+              ("write", "fs_temp_{temp}_vdd_1.62", "write_trip", "write trip, fs, 1.62 V (mV)", 150),
+              ("sense", "ss_temp_{temp}", "offset", "sense offset, ss (mV)", None)]
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3))
+    for axis, (bench, pattern, name, label, limit) in zip(axes, panels):
+        for temp, colour in (("-40", "tab:blue"), ("105", "tab:red")):
+            values = sample_values(Path(folder) / bench, pattern.format(temp=temp), name)
+            axis.hist(values, bins=20, alpha=0.5, color=colour,
+                      label=f"{temp} C, {len(values)} samples\nmean {values.mean():.0f}, sigma {values.std(ddof=1):.1f}")
+        if limit is not None:
+            axis.axvline(limit, color="grey", ls=":", lw=0.8)
+        axis.set_xlabel(label, fontsize=8)
+        axis.legend(fontsize=6)
+    axes[0].set_ylabel("samples")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: python3 -m zamline.plots SNM_RUN_FOLDER READ_RUN_FOLDER")
+    if len(argv) != 4:
+        sys.exit("usage: python3 -m zamline.plots SNM_RUN_FOLDER READ_RUN_FOLDER MISMATCH_RUN_FOLDER")
     try:
         butterfly(argv[1], DOC / "butterfly.png")
         window_plot(DOC / "window.md", DOC / "window.png")
         read_waveforms(argv[2], DOC / "read.png")
         timing_diagram(argv[2], DOC / "timing.png")
+        mismatch_histograms(argv[3], DOC / "mismatch.png")
     except (snm.MeasurementError, window.SearchError) as error:
         sys.exit(f"Error: {error}")
 

@@ -74,3 +74,9 @@ In attempt 8 the cut-off gates took we_l straight from the input latch. we_l cha
 
 ## Planted sense-chain fault gave no figure
 With a chain of two 0.45 um stages, shorting both left sae_n falling straight after clk_d. The read word line is cut by sae_n, so it never rose at the far column, dout never moved, and the read bench's word-line and access measures found nothing. A run without figures is no catch. The chain became four 0.27 um stages with the same delay (0.25 um since attempt 8), and the planted fault drops two of them, so the word line still rises and the split falls to a few tens of millivolts. Since the read word-line cut moved to the second stage, the fault fires sae with the cut, and in the CI run the split fell to at most 48 mV at tt, ff and sf, while at ss and fs the faulty read never moved dout.
+
+## Model split from the peak read current
+The first read-access model took the cell's read current with its word line held at the far word line's peak (123 uA at tt) and gave a split of 570 mV at tt, against 347 mV from the read bench on the whole macro. The far word line is still rising through most of the window between its 50% point and sae (it peaks at 1.58 V only as sae starts, and at 1.21 V at sf, review P2-3), so the cell draws far less than its peak current for most of that time. The model now takes the cell's mean current under the far word line's own waveform, replayed from the front-end block, from its 50% point to the earlier of sae and its fall (75 uA at tt). Its split at tt is 349 mV (`signoff sim signoff/zamline.toml model --corner tt`). The sense deck of the first model also read only a 1, while the read bench takes the slower of a 1 and a 0, and the model's access was 6.5% short at tt; with both values it is 3.2% short.
+
+## March controller blind to an unknown dout
+The first controller compared dout with `!=`, which gives X when dout holds X, and the `if` took that as a pass. With the real-number model's sense offset set to zero, so that every read of a balanced column gives X, the controller ended with pass high and an empty fail map after 80 unknown reads (the March bench with `+offset_mv=0`, run on the first controller). The compare is now `!==`, so an unknown read is flagged at its address. Synthesis treats both alike.
