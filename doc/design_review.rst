@@ -6,7 +6,10 @@ below with its failing case, its severity, the fix taken into the design, the ro
 covers it, and its state in this tree. Findings DR1 to DR11 come from the first review of the plan.
 DR12 was found here while sizing the bitcell. R2-1 comes from a second review of the plan. DR13 to
 DR21 come from the review of the first whole macro. P1 is the review of the first power cuts, and P2
-the review of the read word-line cut and the write cut-off that brought power under its row.
+the review of the read word-line cut and the write cut-off that brought power under its row. M1 to
+M11 come from the review of the read-access model, the real-number model, the March C- controller,
+its benches and its flow, made by reading them, by block and Icarus runs on copies, and by static
+timing of the routed controller at four Liberty corners.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +36,8 @@ the review of the read word-line cut and the write cut-off that brought power un
      - high
      - Access = t(clk_d) + t(chain) + t(SA) + t(out); split = I_read (t_sae - t_WL,far) / C_bl
      - model_access row and a model unit test
-     - not built yet (the model is pending)
+     - fixed; model access 1.237 ns against 1.278 ns on the whole macro at tt (3.2%), and 1.4 to 6.3%
+       short over every process, supply and temperature (`make shmoo`)
    * - DR3
      - Words that differ only in addr[3:1] hold equal data, so a stuck upper address bit or a second
        word line on a^2 gives no errors
@@ -242,10 +246,12 @@ the review of the read word-line cut and the write cut-off that brought power un
        holds only while the word line falls after sae
      - medium
      - The split row and the read bench measure the split at every corner and in `make crossings`.
-       The read-access model must take the read current at the word line's peak and the earlier of
-       sae and the word line's fall
-     - split row; model_access and model_split once the model is built
-     - open for the model (listed in signoff/pending)
+       The read-access model takes the cell's mean current under the far word line's own waveform,
+       from its 50% point to the earlier of sae and its fall. Taken at the word line's peak, the
+       current gave 570 mV at tt against 347 mV on the whole macro
+     - split row; model_split row and the model's unit tests
+     - fixed; model split 318 mV at tt against 347 mV on the whole macro, and under the transistors'
+       at 43 of the 45 points of `make shmoo`, by up to 36%
    * - P2-4
      - tt: the macro draws 245.6 uW (CI run), inside the 250 uW row but over the plan's 225 uW budget, with
        less margin than the 20 uW that the wire estimate once moved
@@ -261,5 +267,73 @@ the review of the read word-line cut and the write cut-off that brought power un
      - medium
      - The controller must launch addr, we and din from falling-edge flops; the flow constrains these
        outputs to the macro's 2 ns setup and 1 ns hold, and the SystemVerilog model checks both
-     - march_bench and flow rows, once the controller is built
-     - not built yet (listed in signoff/pending)
+     - march_bench and flow rows
+     - fixed; every register of the controller is on the falling edge, and the flow gives 5.39 ns
+       setup and 9.50 ns hold slack at the macro's inputs (slow and fast), with the real-number
+       model's setup and hold checks at zero in the March bench
+   * - M1
+     - ff, 1.98 V, -40 C: the model took C_bl from a slope window that lay inside the word line's own rise, so the cell drew less than the current the equation divides by; C_bl was 27.3 fF against 21.5 fF with a steady probe current, and the model's split was 24% under the column's own
+     - medium
+     - The word line rises in 50 ps as precharge ends and the slope is taken 0.3 to 0.5 V below vdd, with the cell's current at 0.4 V below vdd
+     - model_split row; the model's unit tests
+     - fixed; C_bl 25.6 to 26.4 fF at tt and 24.4 fF at ff, 1.98 V, -40 C, where the split went from 340 to 381 mV (model blocks run)
+   * - M2
+     - The shmoo table gave no split error, and P2-3's state quoted only the 1.62 V points; at 1.8 and 1.98 V the model's split was up to 201 mV low (sf, 1.98 V, 27 C), and at tt, 1.62 V, -40 C 23% high
+     - medium
+     - A split error column in the shmoo table, and the range stated in the datasheet. The transistor split's jump at tt, 1.8 V, -40 C (542 against 347 mV at 27 C) was not examined on the whole macro
+     - shmoo table
+     - fixed in the table; the jump at -40 C is open, and it would need a whole-macro run at a finer step
+   * - M3
+     - The real-number model applied the sense offset to the bit-line split, while the latch sees s and sb at about a third of it (tt: 112 of 347 mV); a macro on the split row's 100 mV floor gives about 32 mV at the latch, under six sigma of offset (66 mV), and the model still read correctly
+     - medium
+     - The model carries the latch split (latch_mv) from the read-access model and senses the scaled latch difference plus the offset. A project row holds read.latch_split at 66 mV or more at every corner. The March bench's floor cases show the 100 mV split floor reading wrong at the latch
+     - latch_split row; March bench
+     - fixed
+   * - M4
+     - A controller that left out the final r0 element, or skipped the compares of M1, M2 or M5, gave no bench failure
+     - medium
+     - The bench compares addr, we and din with its own 160-operation sequence every cycle, requires done on the 161st falling edge, and adds a case of one flipped cell read in each of M1 to M5
+     - march_bench; pytest mutants of the controller
+     - fixed; each mutant gives 1 to 20 failures
+   * - M5
+     - A controller comparing with != passed, because no read gave X at the default figures
+     - medium
+     - A case forces one cell to X and expects its word in the fail map
+     - march_bench; pytest mutant with !=
+     - fixed; the mutant gives 2 failures
+   * - M6
+     - The model's access delay changed no check: 0, 4.5 and 9.9 ns all passed
+     - low
+     - The timing bench checks dout just before and after the access delay, and the run script refuses an access over 4 ns
+     - timing bench in pytest
+     - fixed
+   * - M7
+     - A model with an 8 ns setup and 0.6 ns hold window passed every bench
+     - low
+     - Boundary steps at 2.1 and 1.9 ns before and 0.9 and 1.1 ns after the edge on addr, we and din
+     - timing bench in pytest
+     - fixed; both mutants give 3 failures
+   * - M8
+     - The March bench took only the typical corner's figures from a file that make shmoo writes outside CI
+     - low
+     - Floor cases at the split row's 100 mV, scaled to the latch; the file's source is stated in the datasheet
+     - march_bench
+     - fixed; the file stays a make shmoo product and is not rebuilt in CI
+   * - M9
+     - Under the sense-chain fault the model's split is 0 mV only because its window is negative, which the output did not show
+     - low
+     - The model prints its window (t_window), and the fault's header says that the model gives 0 mV
+     - model_split fault
+     - fixed
+   * - M10
+     - The failure note gave the far word line's peak at sf as 1.21 V, where the present front end gives 1.40 V, and did not say that the split window ends at sae 10%
+     - low
+     - The note was corrected, and says that the fall branch of the equation is reached only in its unit test
+     - the failure note
+     - fixed
+   * - M11
+     - The model took the split from the stored-1 side only, while the read bench takes the smaller of both
+     - low
+     - The cell and slope decks run for both bit lines, and the smaller split is taken
+     - model_split row
+     - fixed

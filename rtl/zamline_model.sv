@@ -3,6 +3,7 @@
 
 module zamline_model #(
   parameter real SPLIT_MV  = 347.0,   // bit-line split at sense enable
+  parameter real LATCH_MV  = 112.0,   // split that reaches s and sb through the isolation PMOS
   parameter real OFFSET_MV = 11.0,    // sense offset magnitude
   parameter real ACCESS_NS = 1.28,    // rising edge to dout
   parameter real SETUP_NS  = 2.0,
@@ -22,10 +23,12 @@ module zamline_model #(
   // ELECTRICAL VALUES
   // Benches may overwrite these at time zero, for example from plusargs.
   real split_mv  = SPLIT_MV;
+  real latch_mv  = LATCH_MV;
   real offset_mv = OFFSET_MV;
   real access_ns = ACCESS_NS;
   real bl_mv  [BITS];
   real blb_mv [BITS];
+  real latch_difference_mv [BITS];
   real sense_mv [BITS];
 
   // TIMING CHECK COUNTS
@@ -106,9 +109,11 @@ module zamline_model #(
   always @(din)  begin din_changed  = $realtime; check_hold("din");  end
 
   // SENSE
-  // Column b adds its own offset to the bit-line difference: +offset_mv on even columns and
-  // -offset_mv on odd ones. A split no larger than the offset lets the offset decide, so the
-  // column reads wrong whenever its offset opposes the data. An exact tie reads X.
+  // The latch sees s and sb, which follow the bit lines through the isolation PMOS and carry
+  // only latch_mv of every split_mv on them. Column b adds its own offset to that difference:
+  // +offset_mv on even columns and -offset_mv on odd ones. A latch split no larger than the
+  // offset lets the offset decide, so the column reads wrong whenever its offset opposes the
+  // data. An exact tie reads X.
   function automatic real column_offset(input int b);
     return (b % 2 == 0) ? offset_mv : -offset_mv;
   endfunction
@@ -139,7 +144,9 @@ module zamline_model #(
       blb_mv[b]   = VDD_MV - pulling_blb * split_mv;
       if (bl_mv[b] < 0.0)  bl_mv[b]  = 0.0;
       if (blb_mv[b] < 0.0) blb_mv[b] = 0.0;
-      sense_mv[b] = bl_mv[b] - blb_mv[b] + column_offset(b);
+
+      latch_difference_mv[b] = (bl_mv[b] - blb_mv[b]) * latch_mv / split_mv;
+      sense_mv[b]            = latch_difference_mv[b] + column_offset(b);
 
       if (unknown || sense_mv[b] == 0.0)
         dout[b] = 1'bx;

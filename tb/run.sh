@@ -16,16 +16,82 @@ case $bench in
 esac
 
 # MODEL FIGURES AT TT
-# Split and access are the read-access model's at tt, 1.8 V, 27 C, as make shmoo wrote them. The
-# offset is six times the sense bench's sigma of 11.0 mV (ss, 105 C).
+# Split, latch split and access are the read-access model's at tt, 1.8 V, 27 C, as make shmoo
+# wrote them, found by column name. The offset is six times the sense bench's sigma of 11.0 mV
+# (ss, 105 C).
 figures=$root/tb/model_figures.csv
-if ! line=$(grep '^tt,1.8,27,' "$figures"); then
-  echo "run.sh: no tt row in $figures" >&2
+if [ ! -r "$figures" ]; then
+  echo "run.sh: $figures not found" >&2
   exit 1
 fi
-split_mv=$(echo "$line" | cut -d, -f4)
-access_ns=$(echo "$line" | cut -d, -f5)
+if ! values=$(awk -F, '
+  BEGIN { count = split("process vdd temp split_mv latch_mv access_ns", names, " ") }
+
+  /^#/ { next }
+
+  !header {
+    for (i = 1; i <= NF; i++) column[$i] = i
+    for (i = 1; i <= count; i++)
+      if (!(names[i] in column)) { print "no column " names[i] > "/dev/stderr"; broken = 1; exit 1 }
+    header = 1
+    next
+  }
+
+  $column["process"] == "tt" && $column["vdd"] + 0 == 1.8 && $column["temp"] + 0 == 27 {
+    rows++
+    line = ""
+    for (i = 4; i <= count; i++) {
+      value = $column[names[i]]
+      if (value !~ /^[0-9]+(\.[0-9]*)?$/) { print "no " names[i] " at tt" > "/dev/stderr"; broken = 1; exit 1 }
+      line = line " " value
+    }
+  }
+
+  END {
+    if (broken) exit 1
+    if (!header) { print "no header line" > "/dev/stderr"; exit 1 }
+    if (rows != 1) { print rows + 0 " rows at tt, 1.8 V, 27 C" > "/dev/stderr"; exit 1 }
+    print line
+  }' "$figures"); then
+  echo "run.sh: no usable tt, 1.8 V, 27 C figures in $figures" >&2
+  exit 1
+fi
+read -r split_mv latch_mv access_ns <<EOF
+$values
+EOF
 offset_mv=66.0
+
+# FIGURES TAKEN BY THE BENCH
+# $value$plusargs takes the first match, so a plusarg on the command line wins over the table.
+split_used=$split_mv
+latch_used=$latch_mv
+access_used=$access_ns
+split_seen=
+latch_seen=
+access_seen=
+for argument in "$@"; do
+  case $argument in
+    +split_mv=*)  [ -z "$split_seen" ]  && split_used=${argument#+split_mv=}   && split_seen=1 ;;
+    +latch_mv=*)  [ -z "$latch_seen" ]  && latch_used=${argument#+latch_mv=}   && latch_seen=1 ;;
+    +access_ns=*) [ -z "$access_seen" ] && access_used=${argument#+access_ns=} && access_seen=1 ;;
+  esac
+done
+
+# FIGURE LIMITS
+# A zero split would divide by zero in the sense step, and an access above the 4 ns read access
+# limit is not a macro that the controller may run against.
+if ! awk -v split_mv="$split_used" -v latch_mv="$latch_used" -v access_ns="$access_used" 'BEGIN {
+  number = "^[0-9]+(\\.[0-9]*)?$"
+  if (split_mv !~ number || split_mv + 0 <= 0) { print "split_mv " split_mv " is not above 0 mV" > "/dev/stderr"; exit 1 }
+  if (latch_mv !~ number || latch_mv + 0 <= 0) { print "latch_mv " latch_mv " is not above 0 mV" > "/dev/stderr"; exit 1 }
+  if (access_ns !~ number || access_ns + 0 <= 0 || access_ns + 0 > 4.0) {
+    print "access_ns " access_ns " is not above 0 ns and within the 4 ns read access limit" > "/dev/stderr"
+    exit 1
+  }
+}'; then
+  echo "run.sh: model figures refused" >&2
+  exit 1
+fi
 
 for tool in iverilog vvp; do
   if ! command -v $tool >/dev/null 2>&1; then
@@ -53,13 +119,16 @@ if ! iverilog -g2012 -Wall -Wno-timescale -s "${bench}_tb" -o "$folder/$bench.vv
 fi
 
 # SIMULATE
-# $value$plusargs takes the first match, so plusargs given on the command line go first.
-vvp -n "$folder/$bench.vvp" "$@" +split_mv=$split_mv +offset_mv=$offset_mv +access_ns=$access_ns \
-  >"$log" 2>&1
+vvp -n "$folder/$bench.vvp" "$@" +split_mv=$split_mv +latch_mv=$latch_mv +offset_mv=$offset_mv \
+  +access_ns=$access_ns >"$log" 2>&1
 status=$?
 cat "$log"
 if [ $status -ne 0 ]; then
   echo "run.sh: simulation of $bench exited with $status" >&2
+  exit 1
+fi
+if grep -q 'VVP ERROR' "$log"; then
+  echo "run.sh: simulation of $bench reported an error" >&2
   exit 1
 fi
 if ! grep -q '\$finish called' "$log"; then

@@ -15,7 +15,25 @@ module timing_tb;
     .clk, .addr, .we, .din, .dout
   );
 
+  localparam real MARGIN_NS = 0.01;   // sampling distance from the access delay
+
+  // MODEL FIGURES FROM PLUSARGS
+  real split_mv;
+  real latch_mv;
+  real offset_mv;
+  real access_ns;
+
+  task automatic take_plusargs;
+    if ($value$plusargs("split_mv=%f", split_mv))   dut.split_mv  = split_mv;
+    if ($value$plusargs("latch_mv=%f", latch_mv))   dut.latch_mv  = latch_mv;
+    if ($value$plusargs("offset_mv=%f", offset_mv)) dut.offset_mv = offset_mv;
+    if ($value$plusargs("access_ns=%f", access_ns)) dut.access_ns = access_ns;
+  endtask
+
   integer failures = 0;
+  integer boundaries = 0;
+  integer reports_expected = 0;
+  integer reports_seen = 0;
 
   task automatic fail(input string text);
     failures = failures + 1;
@@ -54,13 +72,74 @@ module timing_tb;
                      step, dut.setup_violations, dut.hold_violations, setup, hold));
   endtask
 
+  // WINDOW BOUNDARIES
+  // One input changes once at from_edge ns from a rising edge (negative before it) while word 9
+  // is read, and the step expects exactly the given number of new reports.
+  task automatic boundary(input string name, input real from_edge, input integer setup,
+                          input integer hold);
+    integer setup_before;
+    integer hold_before;
+    integer setup_seen;
+    integer hold_seen;
+
+    @(negedge clk);
+    addr = 4'd9;
+    we   = 1'b0;
+    din  = 16'h0000;
+    setup_before = dut.setup_violations;
+    hold_before  = dut.hold_violations;
+
+    if (from_edge < 0.0) begin
+      #(10.0 + from_edge);
+    end else begin
+      @(posedge clk);
+      #(from_edge);
+    end
+    if (name == "addr")
+      addr = 4'd10;
+    else if (name == "we")
+      we = 1'b1;
+    else
+      din = 16'hffff;
+    @(negedge clk);
+
+    setup_seen       = dut.setup_violations - setup_before;
+    hold_seen        = dut.hold_violations - hold_before;
+    boundaries       = boundaries + 1;
+    reports_expected = reports_expected + setup + hold;
+    reports_seen     = reports_seen + setup_seen + hold_seen;
+    if (setup_seen != setup || hold_seen != hold)
+      fail($sformatf("%s changed %0.1f ns from the edge: %0d setup and %0d hold reports, expected %0d and %0d",
+                     name, from_edge, setup_seen, hold_seen, setup, hold));
+  endtask
+
   initial begin
+    take_plusargs();
+
     // CLEAN WRITE AND READ
     write_word(4'd2, 16'ha5a5);
     write_word(4'd3, 16'h1234);
     read_word(4'd2);
     expect_dout("clean read of word 2", 16'ha5a5);
     expect_counts("clean accesses", 0, 0);
+
+    // ACCESS DELAY
+    // dout must keep word 2 until the access delay after the edge of the read of word 3.
+    read_word(4'd3);
+    @(posedge clk);
+    if (dut.access_ns <= MARGIN_NS) begin
+      fail($sformatf("access delay %0.3f ns is too short to sample around", dut.access_ns));
+    end else begin
+      #(dut.access_ns - MARGIN_NS);
+      if (dout !== 16'ha5a5)
+        fail($sformatf("dout %h %0.3f ns after the edge, expected the old word a5a5",
+                       dout, dut.access_ns - MARGIN_NS));
+      #(2.0 * MARGIN_NS);
+      if (dout !== 16'h1234)
+        fail($sformatf("dout %h %0.3f ns after the edge, expected the new word 1234",
+                       dout, dut.access_ns + MARGIN_NS));
+    end
+    expect_counts("access delay", 0, 0);
 
     // DIN CHANGES 1 NS BEFORE THE EDGE OF A WRITE
     write_word(4'd3, 16'h4321);
@@ -81,8 +160,24 @@ module timing_tb;
     expect_dout("clean read of word 2 again", 16'ha5a5);
     expect_counts("clean read again", 1, 1);
 
-    $display("setup_violations = %0d", dut.setup_violations);
-    $display("hold_violations = %0d", dut.hold_violations);
+    // EDGES OF THE SETUP AND HOLD WINDOWS
+    boundary("addr", -2.1, 0, 0);
+    boundary("addr", -1.9, 1, 0);
+    boundary("addr",  0.9, 0, 1);
+    boundary("addr",  1.1, 0, 0);
+    boundary("we",   -2.1, 0, 0);
+    boundary("we",   -1.9, 1, 0);
+    boundary("we",    0.9, 0, 1);
+    boundary("we",    1.1, 0, 0);
+    boundary("din",  -2.1, 0, 0);
+    boundary("din",  -1.9, 1, 0);
+    boundary("din",   0.9, 0, 1);
+    boundary("din",   1.1, 0, 0);
+
+    $display("window boundaries: %0d changes, %0d reports expected, %0d seen",
+             boundaries, reports_expected, reports_seen);
+    $display("model reports: %0d setup and %0d hold violations",
+             dut.setup_violations, dut.hold_violations);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -122,7 +122,14 @@ def test_column_reads_word_15_with_the_latch_at_the_inverse():
     assert "v(xcol.q15)={stored * vdd}" in deck and "v(xcol.xol_qo)={(1 - stored) * vdd}" in deck
 
 
-def test_cell_stores_a_one_and_reads_on_blb():
+def test_cell_stores_either_value_and_reads_both_bit_lines():
     for name in ("cell.sp", "cell_window.sp"):
         deck = (access.MODEL_DECKS / name).read_text()
-        assert "v(q)={vdd}" in deck and "v(qb)=0" in deck and "i(vblb)" in deck
+        assert "v(q)={stored * vdd}" in deck and "v(qb)={(1 - stored) * vdd}" in deck
+        assert "i(vbl)" in deck and "i(vblb)" in deck
+
+
+def test_slope_window_starts_below_the_word_line_rise():
+    deck = (access.MODEL_DECKS / "column_slope.sp").read_text()
+    assert access.SLOPE_START >= 0.3 and access.SLOPE_END > access.SLOPE_START
+    assert "'vdd - slope_start'" in deck and "'vdd - slope_end'" in deck

@@ -4,13 +4,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/faults/march_polarity.patch"
 
 
-def run_bench(bench, folder, root=ROOT, plusargs=()):
+def run(bench, folder, root=ROOT, plusargs=()):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
-    result = subprocess.run(
+    return subprocess.run(
         ["sh", str(root / "tb/run.sh"), bench, *plusargs],
         cwd=root,
         env={**os.environ, "SIGNOFF_DIR": str(folder)},
@@ -18,8 +20,25 @@ def run_bench(bench, folder, root=ROOT, plusargs=()):
         text=True,
         timeout=300,
     )
+
+
+def run_bench(bench, folder, root=ROOT, plusargs=()):
+    result = run(bench, folder, root, plusargs)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
+
+
+def copy_tree(tmp_path):
+    copy = tmp_path / "tree"
+    for folder in ("rtl", "tb"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    return copy
+
+
+def mutate(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new))
 
 
 def figure(output, name):
@@ -31,19 +50,79 @@ def figure(output, name):
 def test_clean_tree_passes_every_case(tmp_path):
     output = run_bench("march", tmp_path)
     assert figure(output, "failures") == 0, output
-    assert output.count("case ") == 8
+    assert len(re.findall(r"^case \w+: fail_map", output, re.MULTILINE)) == 13
 
 
-def test_split_below_offset_fails_the_bench(tmp_path):
-    output = run_bench("march", tmp_path, plusargs=["+split_mv=5"])
+def test_latch_split_below_offset_fails_the_bench(tmp_path):
+    output = run_bench("march", tmp_path, plusargs=["+latch_mv=5"])
     assert figure(output, "failures") > 0
     assert "FAIL clean: fail_map ffff" in output
 
 
+def typical_figures():
+    """split_mv, latch_mv and access_ns of the tt, 1.8 V, 27 C row of the model's figures."""
+    lines = [line for line in (ROOT / "tb/model_figures.csv").read_text().splitlines() if not line.startswith("#")]
+    header = lines[0].split(",")
+    row = next(line.split(",") for line in lines[1:] if line.split(",")[:3] == ["tt", "1.8", "27"])
+    return tuple(float(row[header.index(name)]) for name in ("split_mv", "latch_mv", "access_ns"))
+
+
+def test_split_floor_reads_correctly_above_the_offset(tmp_path):
+    # 100 mV of the typical split, scaled to a 300 mV latch split, stays above the 66 mV offset
+    split_mv = typical_figures()[0]
+    output = run_bench("march", tmp_path, plusargs=["+latch_mv=300"])
+    assert f"latch split {100 * 300 / split_mv:.2f} mV, offset 66.00 mV, correct reads expected" in output
+    assert "case clean_at_split_floor: fail_map 0000" in output
+    assert figure(output, "failures") == 0, output
+
+
+CONTROLLER_MUTANTS = {
+    "skip_m5": (
+        "op_last     = element_end && element == 3'd5;",
+        "op_last     = element_end && element == 3'd4;",
+        "FAIL clean: done seen in cycle 145, expected 161",
+    ),
+    "no_compare_in_m1": (
+        "check      <= op_read;",
+        "check      <= op_read && element != 3'd1;",
+        "FAIL soft_errors: fail_map 4188, expected 418a",
+    ),
+    "no_compare_in_m2": (
+        "check      <= op_read;",
+        "check      <= op_read && element != 3'd2;",
+        "FAIL soft_errors: fail_map 018a, expected 418a",
+    ),
+    "no_compare_in_m5": (
+        "check      <= op_read;",
+        "check      <= op_read && element != 3'd5;",
+        "FAIL soft_errors: fail_map 410a, expected 418a",
+    ),
+    "m3_m4_upward": (
+        "op_addr     = (element == 3'd3 || element == 3'd4) ? ~word : word;",
+        "op_addr     = word;",
+        "FAIL clean: 64 cycles off the March C- sequence",
+    ),
+    "compare_ignores_x": (
+        "dout !== {16{expect_one}}",
+        "dout != {16{expect_one}}",
+        "FAIL unknown_cell: fail_map 0000, expected 1000",
+    ),
+}
+
+
+@pytest.mark.parametrize("name", CONTROLLER_MUTANTS)
+def test_controller_mutant_is_caught(tmp_path, name):
+    old, new, message = CONTROLLER_MUTANTS[name]
+    copy = copy_tree(tmp_path)
+    mutate(copy / "rtl/march_c.sv", old, new)
+
+    output = run_bench("march", tmp_path / "run", root=copy)
+    assert figure(output, "failures") > 0, output
+    assert message in output
+
+
 def test_polarity_patch_is_caught(tmp_path):
-    copy = tmp_path / "tree"
-    for folder in ("rtl", "tb"):
-        shutil.copytree(ROOT / folder, copy / folder)
+    copy = copy_tree(tmp_path)
     subprocess.run(["git", "apply", str(PATCH)], cwd=copy, check=True)
     assert "op_bit = 1'b1;" in (copy / "rtl/march_c.sv").read_text()
 
@@ -59,10 +138,94 @@ def test_patch_says_it_is_deliberate():
 
 def test_model_flags_late_inputs(tmp_path):
     output = run_bench("timing", tmp_path)
-    assert "zamline_model: setup violation on din" in output
-    assert "zamline_model: hold violation on addr" in output
-    assert figure(output, "setup_violations") == 1
-    assert figure(output, "hold_violations") == 1
+    for name in ("addr", "we", "din"):
+        assert f"zamline_model: setup violation on {name}" in output
+        assert f"zamline_model: hold violation on {name}" in output
+    assert "window boundaries: 12 changes, 6 reports expected, 6 seen" in output
+    assert "model reports: 4 setup and 4 hold violations" in output
+    assert figure(output, "failures") == 0, output
+
+
+MODEL_MUTANTS = {
+    "setup_8_ns": ("parameter real SETUP_NS  = 2.0,", "parameter real SETUP_NS  = 8.0,"),
+    "hold_0_6_ns": ("parameter real HOLD_NS   = 1.0,", "parameter real HOLD_NS   = 0.6,"),
+    "fixed_access": ("#(access_ns);", "#(1.0);"),
+}
+
+
+@pytest.mark.parametrize("name", MODEL_MUTANTS)
+def test_timing_mutant_is_caught(tmp_path, name):
+    old, new = MODEL_MUTANTS[name]
+    copy = copy_tree(tmp_path)
+    mutate(copy / "rtl/zamline_model.sv", old, new)
+
+    output = run_bench("timing", tmp_path / "run", root=copy)
+    assert figure(output, "failures") > 0, output
+
+
+def test_latch_split_decides_the_read(tmp_path):
+    copy = copy_tree(tmp_path)
+    mutate(copy / "rtl/zamline_model.sv", " * latch_mv / split_mv;", ";")
+
+    output = run_bench("march", tmp_path / "run", root=copy)
+    assert "FAIL split_below_offset: fail_map 0000, expected ffff" in output
+    assert figure(output, "failures") > 0
+
+
+def test_access_delay_moves_dout(tmp_path):
+    output = run_bench("timing", tmp_path, plusargs=["+access_ns=3.5"])
+    assert figure(output, "failures") == 0, output
+
+
+@pytest.mark.parametrize("access", ["4.5", "0", "fast"])
+def test_access_outside_the_limit_is_refused(tmp_path, access):
+    result = run("march", tmp_path, plusargs=[f"+access_ns={access}"])
+    assert result.returncode != 0
+    assert f"access_ns {access} is not above 0 ns and within the 4 ns read access limit" in result.stderr
+    assert "failures =" not in result.stdout
+
+
+@pytest.mark.parametrize("column", ["split_mv", "latch_mv", "access_ns"])
+def test_missing_figure_column_fails(tmp_path, column):
+    copy = copy_tree(tmp_path)
+    table = copy / "tb/model_figures.csv"
+    rows = [line for line in table.read_text().splitlines() if not line.startswith("#")]
+    drop = rows[0].split(",").index(column)
+    table.write_text("".join(
+        ",".join(field for i, field in enumerate(row.split(",")) if i != drop) + "\n" for row in rows))
+
+    result = run("march", tmp_path / "run", root=copy)
+    assert result.returncode != 0
+    assert f"no column {column}" in result.stderr
+
+
+def test_empty_tt_figure_fails(tmp_path):
+    copy = copy_tree(tmp_path)
+    table = copy / "tb/model_figures.csv"
+    lines = table.read_text().splitlines()
+    header = next(line for line in lines if not line.startswith("#")).split(",")
+    latch = header.index("latch_mv")
+    for number, line in enumerate(lines):
+        fields = line.split(",")
+        if fields[:3] == ["tt", "1.8", "27"]:
+            fields[latch] = ""
+            lines[number] = ",".join(fields)
+    table.write_text("\n".join(lines) + "\n")
+
+    result = run("march", tmp_path / "run", root=copy)
+    assert result.returncode != 0
+    assert "no latch_mv at tt" in result.stderr
+
+
+def test_columns_are_found_by_name(tmp_path):
+    copy = copy_tree(tmp_path)
+    table = copy / "tb/model_figures.csv"
+    rows = [line.split(",") for line in table.read_text().splitlines() if not line.startswith("#")]
+    table.write_text("".join(",".join(reversed(row)) + "\n" for row in rows))
+
+    split_mv, latch_mv, access_ns = typical_figures()
+    output = run_bench("march", tmp_path / "run", root=copy)
+    assert f"split {split_mv:.2f} mV, latch split {latch_mv:.2f} mV, offset 66.00 mV, access {access_ns:.3f} ns" in output
     assert figure(output, "failures") == 0, output
 
 

@@ -23,9 +23,10 @@ LATCHES = 21
 FAR_ROW = 15
 DOUT_LOAD = 10e-15
 
-# The slope window of the column deck, volts below vdd
-SLOPE_START = 0.1
-SLOPE_END = 0.3
+# The slope window of the column deck, volts below vdd. Above it the far word line is still
+# rising at ff, 1.98 V, and the cell draws less than its steady current.
+SLOPE_START = 0.3
+SLOPE_END = 0.5
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -264,45 +265,55 @@ def blocks(folder, header, netlist_path, vdd):
                  t_wl_far=t_wl_far - t_clk, t_wl_fall=t_wl_fall - t_clk, wl_peak=wl_peak)
     (folder / "waves.spice").write_text(replay_sources(folder / "front_waves.txt", ["wl_far", "sae_far", "pre_far"]))
 
-    # CELL
-    (terms["i_peak"],) = need(simulate("cell@peak", "read current at the word line's peak",
-                                       {"wl_level": wl_peak, "bl_level": vdd}), ["i_read"], "cell at the peak")
+    # CELL AND BIT LINE, EACH SIDE
+    # A stored 1 reads on blb and a stored 0 on bl. The split is the smaller of the two sides.
     window = {"window_start": t_wl_far, "window_end": min(t_sae_start, t_wl_fall)}
-    if window["window_end"] > window["window_start"]:
-        i_window, q_level = need(simulate("cell_window", "read current in the word-line window", window),
-                                 ["i_window", "q_level"], "cell in the window")
-        if q_level < 0.5 * vdd:
-            raise RuntimeError(f"cell: q fell to {q_level:.3f} V during the read")
-        terms["i_read"] = -i_window
-    else:
-        terms["i_read"] = terms["i_peak"]
-    (i_slope,) = need(simulate("cell@slope", "read current in the slope window",
-                               {"wl_level": wl_peak, "bl_level": vdd - (SLOPE_START + SLOPE_END) / 2}),
-                      ["i_read"], "cell in the slope window")
-
-    # BIT LINE
-    found = simulate("column_slope", "bit-line slope", {"wl_peak": wl_peak})
-    t_start, t_end = need(found, ["t_slope_start", "t_slope_end"], "column slope")
-    terms["c_bl"] = ramp_capacitance(i_slope, t_end - t_start, SLOPE_END - SLOPE_START)
-    terms["split"] = split(terms["i_read"], terms["t_sae_start"], terms["t_wl_far"], terms["t_wl_fall"],
-                           terms["c_bl"])
+    terms["t_window"] = window["window_end"] - window["window_start"]
+    sides = []
+    for stored, line in ((1, "blb"), (0, "bl")):
+        (i_peak,) = need(simulate(f"cell@peak_{stored}", f"read current of a {stored} at the word line's peak",
+                                  {"wl_level": wl_peak, "bl_level": vdd, "stored": stored}),
+                         [f"i_{line}"], f"cell of a {stored} at the peak")
+        if terms["t_window"] > 0:
+            found = simulate(f"cell_window@{stored}", f"read current of a {stored} in the word-line window",
+                             dict(window, stored=stored))
+            i_window, q_level = need(found, [f"i_{line}", "q_level"], f"cell of a {stored} in the window")
+            if abs(q_level - stored * vdd) > 0.5 * vdd:
+                raise RuntimeError(f"cell of a {stored}: q moved to {q_level:.3f} V during the read")
+            i_read = -i_window
+        else:
+            i_read = i_peak
+        (i_slope,) = need(simulate(f"cell@slope_{stored}", f"read current of a {stored} in the slope window",
+                                   {"wl_level": wl_peak, "bl_level": vdd - (SLOPE_START + SLOPE_END) / 2,
+                                    "stored": stored}),
+                          [f"i_{line}"], f"cell of a {stored} in the slope window")
+        found = simulate(f"column_slope@{stored}", f"bit-line slope of a {stored}",
+                         {"wl_peak": wl_peak, "stored": stored, "slope_start": SLOPE_START,
+                          "slope_end": SLOPE_END})
+        t_start, t_end = need(found, [f"t_{line}_start", f"t_{line}_end"], f"column slope of a {stored}")
+        c_bl = ramp_capacitance(i_slope, t_end - t_start, SLOPE_END - SLOPE_START)
+        sides.append({"i_read": i_read, "i_peak": i_peak, "c_bl": c_bl,
+                      "split": split(i_read, t_sae_start - t_clk, t_wl_far - t_clk, t_wl_fall - t_clk, c_bl)})
+    terms.update(min(sides, key=lambda side: side["split"]))
 
     # SENSE AND OUTPUT
     # The read bench takes the slower of a 1 and a 0, so the model does too. A read that goes
     # the wrong way leaves the access undefined.
     terms.update(t_sense=0.0, t_out=0.0)
+    latch = []
     for stored in (1, 0):
         found = simulate(f"column_sense@{stored}", f"sense and output of a {stored}", {"stored": stored})
-        latch = "t_latch_sb" if stored else "t_latch_s"
+        falling = "t_latch_sb" if stored else "t_latch_s"
         try:
-            t_sae_column, t_latch, t_dout = need(found, ["t_sae", latch, "t_dout"], f"column sense of a {stored}")
+            t_sae_column, t_latch, t_dout = need(found, ["t_sae", falling, "t_dout"], f"column sense of a {stored}")
+            s_level, sb_level = need(found, ["s_at_sae", "sb_at_sae"], f"column sense of a {stored}")
         except RuntimeError as error:
             terms["sense_error"] = str(error)
             return terms
         if t_dout - t_sae_column > terms["t_sense"] + terms["t_out"]:
             terms.update(t_sense=t_latch - t_sae_column, t_out=t_dout - t_latch)
-        if stored:
-            terms["column_split"] = found.get("bl_at_sae", math.nan) - found.get("blb_at_sae", math.nan)
+        latch.append((s_level - sb_level) if stored else (sb_level - s_level))
+    terms["latch_split"] = min(latch)
     terms["access"] = access_time(terms["t_clock"], terms["t_chain"], terms["t_sense"], terms["t_out"])
     return terms
 
@@ -321,8 +332,8 @@ def main(argv=None):
     terms = blocks(folder, header, netlist_path, vdd)
     (folder / "model_terms.json").write_text(json.dumps(terms, indent=1))
     scales = {"t_clock": 1e9, "t_chain": 1e9, "t_wl_far": 1e9, "t_wl_fall": 1e9, "t_sae_start": 1e9,
-              "wl_peak": 1, "i_read": 1e6, "i_peak": 1e6, "c_bl": 1e15, "split": 1e3,
-              "t_sense": 1e9, "t_out": 1e9, "access": 1e9}
+              "t_window": 1e9, "wl_peak": 1, "i_read": 1e6, "i_peak": 1e6, "c_bl": 1e15, "split": 1e3,
+              "t_sense": 1e9, "t_out": 1e9, "latch_split": 1e3, "access": 1e9}
     report = {name: terms[name] * scale for name, scale in scales.items() if name in terms}
     if "sense_error" in terms:
         for name in ("t_sense", "t_out"):

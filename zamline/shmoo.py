@@ -111,10 +111,10 @@ def main(argv):
            f"Made by `make shmoo` (`python3 -m zamline.shmoo --jobs {options.jobs}"
            f"{' --keep' if options.keep else ''}`), {len(points)} runs, {minutes:.0f} core-minutes.", "",
            "| Process | vdd (V) | temp (C) | Model access (ns) | Transistor access (ns) | Error (%) "
-           "| Model split (mV) | Transistor split (mV) | Result |",
-           "|---|---|---|---|---|---|---|---|---|"]
+           "| Model split (mV) | Transistor split (mV) | Error (%) | Model latch split (mV) | Result |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
     rows = ["# typed out by zamline/shmoo.py from the read-access model; the real-number model's figures",
-            "process,vdd,temp,split_mv,access_ns"]
+            "process,vdd,temp,split_mv,latch_mv,access_ns"]
     for point in points:
         terms, failure = results[point]
         process, vdd, temp = point
@@ -125,10 +125,14 @@ def main(argv):
         check_split = f"{transistor[0]:.0f}" if transistor else "none"
         error = (f"{100 * (terms['access'] * 1e9 - transistor[1]) / transistor[1]:+.1f}"
                  if transistor and terms and "access" in terms else "none")
+        split_error = (f"{100 * (terms['split'] * 1e3 - transistor[0]) / transistor[0]:+.0f}"
+                       if transistor and terms and "split" in terms else "none")
+        latch = f"{terms['latch_split'] * 1e3:.0f}" if terms and "latch_split" in terms else "none"
         out.append(f"| {process} | {vdd} | {temp} | {access} | {check_access} | {error} | {split} "
-                   f"| {check_split} | {failure or 'model ran'} |")
+                   f"| {check_split} | {split_error} | {latch} | {failure or 'model ran'} |")
         if terms and "access" in terms:
-            rows.append(f"{process},{vdd},{temp},{terms['split'] * 1e3:.1f},{terms['access'] * 1e9:.4f}")
+            rows.append(f"{process},{vdd},{temp},{terms['split'] * 1e3:.1f},{terms['latch_split'] * 1e3:.1f},"
+                        f"{terms['access'] * 1e9:.4f}")
     (ROOT / "doc/shmoo.md").write_text("\n".join(out) + "\n")
     FIGURES.write_text("\n".join(rows) + "\n")
     plot(results, transistors, ROOT / "doc/shmoo.png")

@@ -17,4 +17,6 @@ cdout dout 0 10f
 .meas tran t_dout when v(dout)='vdd/2' cross=1
 .meas tran bl_at_sae find v(xcol.bl) when v(sae)='0.1 * vdd' rise=1
 .meas tran blb_at_sae find v(xcol.blb) when v(sae)='0.1 * vdd' rise=1
+.meas tran s_at_sae find v(xcol.s) when v(sae)='0.1 * vdd' rise=1
+.meas tran sb_at_sae find v(xcol.sb) when v(sae)='0.1 * vdd' rise=1
 .end

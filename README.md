@@ -34,18 +34,24 @@ Figures from the CI run of this tree (`make check` on a clean clone with an empt
 | Read SNM mean - 4 sigma, 200 samples, sf, 1.62 V | at least 60 mV | 298 mV cold, 270 mV hot | extracted bitcell |
 | Write trip mean - 4 sigma, 200 samples, fs, 1.62 V | at least 150 mV | 331 mV cold, 306 mV hot | extracted bitcell |
 | Bit-line split at sense enable, every corner | at least 100 mV | 242 mV (fs) | extracted column with fifteen neighbours |
+| Split at the sense latch, every corner (project row) | at least 66 mV | 88 mV (fs) | extracted column |
 | Read access, clock edge to data valid | at most 4 ns | 1.92 ns (ss) | schematic decoder driving the extracted column |
 | Supply power, write and read alternating with toggling data, 50 MHz, 1.8 V, 27 C | at most 250 uW | 245.6 uW | extracted column |
 | Hold leakage per bit, ff, 1.98 V, 105 C (stretch) | at most 5 nA | 3.4 nA | extracted column |
-| Model read access against the extracted column | within 15% | not built yet | |
+| Model read access against the extracted column, tt | within 15% | 3.2% | model and extracted column |
+| Model split at sense enable, tt (project row) | at least 100 mV | 318 mV | model |
+| March C- bench against the real-number model | 0 failures | 0 | SystemVerilog, Icarus |
+| Outputs unknown after reset | 0 | 0 | SystemVerilog, Icarus |
+| March C- controller, routing and DRC violations | 0 | 0 | routed on sky130hd |
+| Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 2.663 ns setup, 0.212 ns hold | routed on sky130hd |
 
-The bitcell and column configurations gave SIGNOFF PASS, with zero DRC errors in both decks and an LVS match. The zamline configuration gave SIGNOFF OPEN: every failure is on the pending list (the read-access model and the March C- controller), and both planted faults were caught. The whole-macro runs took 42 to 46 minutes each on one core, so CI is well over the 30 minute aim. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 95.7 um (signoff's column.area_um2, 307 um2, is again the box of every layer). The power breakdown by block is in the datasheet.
+The bitcell and column configurations gave SIGNOFF PASS, with zero DRC errors in both decks and an LVS match. The zamline configuration gave SIGNOFF PASS, and the four planted faults were caught. The whole-macro runs took 42 to 46 minutes each on one core, so CI is well over the 30 minute aim. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 95.7 um (signoff's column.area_um2, 307 um2, is again the box of every layer). The power breakdown by block is in the datasheet.
 
-The datasheet is in `doc/datasheet.md`, the bitcell sizing search in `doc/window.md`, the read and timing benches over every process, supply and temperature in `doc/crossings.md`, the design review in `doc/design_review.rst` and the design failures met so far in `doc/failures.md`. Items not built or not met yet are listed in `signoff/pending`.
+The datasheet is in `doc/datasheet.md`, the bitcell sizing search in `doc/window.md`, the read and timing benches over every process, supply and temperature in `doc/crossings.md`, the read-access model over the same points in `doc/shmoo.md`, the design review in `doc/design_review.rst` and the design failures met so far in `doc/failures.md`. Items not built or not met yet are listed in `signoff/pending`.
 
 ## Use
 
-The project needs the sign-off command `signoff`, which judges every configuration in `signoff/` against the specification's locked limits (`signoff/zamline.limits.toml`). Its verdict is its last line, and only SIGNOFF PASS is signed off. It also needs ngspice, xschem, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, as on the chip machine.
+The project needs the sign-off command `signoff`, which judges every configuration in `signoff/` against the specification's locked limits (`signoff/zamline.limits.toml`). Its verdict is its last line, and only SIGNOFF PASS is signed off. It also needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`, as on the chip machine.
 
 Build everything and run the main job, the whole macro writing and reading a checkerboard and its inverse at tt:
 
@@ -55,7 +61,7 @@ Run the tests and the sign-off of every configuration. This is what `.ci/run` ca
 
     make check
 
-Longer runs outside CI: `make window` repeats the bitcell sizing search (about 70 core-minutes), `make crossings` runs the read and timing benches over every process, supply and temperature (49 whole-macro runs; `make crossings KEEP=--keep` finishes a stopped table), `make plots` redraws the datasheet plots and `make pictures PYTHON=$PYTHON_EXE` the layout pictures, with KLayout's Python module.
+Longer runs outside CI: `make window` repeats the bitcell sizing search (about 70 core-minutes), `make crossings` runs the read and timing benches over every process, supply and temperature (49 whole-macro runs; `make crossings KEEP=--keep` finishes a stopped table), `make shmoo` runs the read-access model's blocks over every process, supply and temperature (45 runs, about 40 core-minutes) and writes `doc/shmoo.md`, its plot and the real-number model's figures, `make plots` redraws the datasheet plots and `make pictures PYTHON=$PYTHON_EXE` the layout pictures, with KLayout's Python module.
 
 ## Tree
 
@@ -64,8 +70,11 @@ Longer runs outside CI: `make window` repeats the bitcell sizing search (about 7
 | cells/ | xschem leaves and their symbols |
 | spice/ | column, decoder (typed out by `spice/decoder.py`), control, sense-enable delay, macro (typed out by `spice/zamline.py`), wire loads |
 | layout/ | Magic Tcl scripts of the bitcell, the column and its leaves |
-| benches/ | ngspice testbenches |
-| zamline/ | Python measurements, stimulus writer, sizing search, crossings, plots and layout pictures |
+| benches/ | ngspice testbenches, and the read-access model's block decks in benches/model/ |
+| zamline/ | Python measurements, stimulus writer, read-access model, sizing search, crossings, shmoo, plots and layout pictures |
+| rtl/ | March C- controller and the real-number model of the macro |
+| tb/ | Icarus testbenches of the controller and the model, and their run script |
+| flow/ | OpenROAD flow script, configuration and SDC of the controller |
 | signoff/ | the configurations of the macro, the bitcell and the column, the copies of the locked limits, the pending list |
 | tests/ | pytest, with cases/ (test inputs and the script that writes them) and faults/ (planted-fault patches) |
 | doc/ | datasheet, review table, failure notes, sizing table, plots |

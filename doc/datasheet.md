@@ -2,7 +2,7 @@
 
 Zamline is a 16-word by 16-bit single-port 6T SRAM for SKY130, built from nfet_01v8 and pfet_01v8 under the ordinary logic rules, for 1.62 to 1.98 V and -40 to 105 C. It buffers one line of a CMOS image sensor. One rising edge of clk starts one access, a read or a write of one whole word. Each row is one word, so every column has its own precharge, write driver, sense amplifier and output latch.
 
-The bitcell and the column are drawn in Magic and extracted with capacitance only. The word line is strapped in metal1, and the macro netlist adds the strap's resistance between columns (1.32 ohm a column). The decoder, control, sense-enable delay and input latches are schematic netlists with estimated wire loads. No figure comes from a model.
+The bitcell and the column are drawn in Magic and extracted with capacitance only. The word line is strapped in metal1, and the macro netlist adds the strap's resistance between columns (1.32 ohm a column). The decoder, control, sense-enable delay and input latches are schematic netlists with estimated wire loads. Every figure of the Results table comes from transistors, except the model rows, which compare the read-access model with them. The March C- self-test controller is synthesisable SystemVerilog and goes through the stock OpenROAD flow on sky130hd.
 
 ## Ports
 
@@ -17,6 +17,10 @@ The bitcell and the column are drawn in Magic and extracted with capacitance onl
 
 Inputs must be stable from 2 ns before the rising edge to 1 ns after it. The timing bench drives their inverse outside that window. The other benches change them at the falling edge. Every bench drives the inputs through 200 ohm with 150 ps edges and loads each dout with 10 fF.
 
+![Read cycle at tt with the input window](timing.png)
+
+The timing diagram is the read of a 1 at word 15, column 15, from the read bench at tt, 1.8 V, 27 C (`make plots`). The word line is the one at the farthest column, and it is cut two chain stages before sae.
+
 ## Operation
 
 clk_d is clk delayed by four inverters, each strong for the rising edge and weak (0.35 um) for the falling one. Precharge is on while clk and clk_d are both low, and the word line and wen only while both are high, so the two never overlap. The 21 input latches are transparent while precharge is on, so they close at the rising edge and open again only after the word line and wen have fallen.
@@ -24,6 +28,10 @@ clk_d is clk delayed by four inverters, each strong for the rising edge and weak
 On a write, wen rises with the word line and the write drivers pull one bit line of every column to ground for the rest of the high phase. On a read, sae rises after a four-stage chain from clk_d, gated by the latched read. The isolation PMOS cut the bit lines off as sae rises, the latch resolves, and the output latch takes the result while sae is high. The falling clk edge drops the word line, wen and sae together.
 
 The read word line is cut from the second stage of the same chain (wl_cut_n), so at ss it falls about as sae rises, and the split is then held on the bit lines. At tt the low bit line stops near 1.2 V instead of at ground. Each sense amplifier also has a write cut-off PMOS in series with each isolation PMOS, on the column's write port. The control drives it with write_cut, the latched write enable gated by pre_b, so it is high from the end of precharge to the falling edge on writes only. The write drivers then never discharge s and sb, which carry about as much capacitance as a bit line, and s and sb are restored with the bit lines before every access.
+
+![Read waveforms](read.png)
+
+The read waveforms are the read bench's at tt, 1.8 V, 27 C (`make plots`).
 
 ## Bitcell
 
@@ -36,9 +44,25 @@ The read word line is cut from the second stage of the same chain (wl_cut_n), so
 The widths follow the textbook, and the lengths do not. The sizing search (`make window`, 40 fixed mismatch seeds, on the schematic bitcell) gives the reasons in the Bitcell sizing search note:
 
 - The divider rules (cell ratio at least 1.2, pull-up ratio at most 1.2, both in W/L, with the pull-up's strength taken from the saturation currents of 1.0/0.15 um devices) put the access width between 0.109 and 0.833 um for a 0.15 um long device, and between 0.145 and 1.111 um for a 0.20 um one.
-- Every access size tried passes. 0.5/0.20 um has the largest smallest margin (1.63) and gives up 5 uA of read current against 0.5/0.15 um.
+- Every access size tried passes except 1.0/0.15 um (cell ratio 1.0, nominal read SNM 189 mV against the search's 200 mV). 0.5/0.20 um has the largest smallest margin (1.63) and gives up 5 uA of read current against 0.5/0.15 um.
 - A 0.15 um pull-up leaks 8.0 nA at ff, 1.98 V, 105 C, over the 5 nA per bit of the stretch row. At 0.18 um it leaks 1.7 nA, gives up 6 mV of read SNM and gains 31 mV of write margin.
 - In the kit's combined models, section sf has the fast NMOS and slow PMOS, and section fs the opposite. Read SNM is least at sf and write trip least at fs, and the mismatch rows sit at those corners.
+
+The window table, from the same search (schematic bitcell, 1.62 V, worst corner and temperature end, pull-up 0.42/0.18 um):
+
+| Access W/L (um) | cell ratio | read SNM min (mV) | read SNM mean - 4 sigma (mV) | write trip mean - 4 sigma (mV) | read current min (uA) | passes |
+|---|---|---|---|---|---|---|
+| 0.42/0.15 | 2.38 | 323 | 250 | 188 | 76.3 | yes |
+| 0.5/0.15 | 2.00 | 302 | 236 | 287 | 90.8 | yes |
+| 0.8/0.15 | 1.25 | 226 | 169 | 462 | 133.1 | yes |
+| 1.0/0.15 | 1.00 | 189 | 134 | 511 | 152.0 | no |
+| 0.42/0.2 | 3.17 | 353 | 296 | 241 | 72.2 | yes |
+| 0.5/0.2 | 2.67 | 326 | 271 | 342 | 86.1 | yes |
+| 1.0/0.2 | 1.33 | 237 | 189 | 495 | 135.5 | yes |
+
+![Access window](window.png)
+
+The window plot is drawn from the sizing search's access table (`make plots`).
 
 The cell is drawn at these sizes in 2.43 by 3.2 um (7.78 um2), and it tiles by mirroring in x and in y, sharing its rails and n-well taps. Along the word line the pitch is set by one row of NMOS diffusion: the shared vss contact, two pull-downs, two storage drains, two access devices and two bit-line contacts, with 0.27 um of diffusion spacing to the mirrored neighbour. Along the bit line it is set by the word-line strap, the 1.0 um pull-down, the two li tracks of the cross coupling, the NMOS to PMOS spacing across the n-well edge and the 0.42 um pull-up. The word line runs in metal1 (0.23 um wide) with poly only to the access gates, bl, blb and vss run in metal2 with vss between the bit lines, and vdd runs in metal1 on the shared top edge.
 
@@ -46,28 +70,36 @@ The cell is drawn at these sizes in 2.43 by 3.2 um (7.78 um2), and it tiles by m
 
 ## Column
 
-The column stacks, from the bottom, the output latch, the sense amplifier with its isolation and write cut-off PMOS, the write driver, 16 bitcells in mirrored pairs and the precharge-equalize, in 2.43 by 95.7 um. Sixteen columns abut along the word line. The sense amplifier's input pair lies side by side in one diffusion, with the tail's two fingers between them. The two halves are mirror images about the column's centre line with the same poly direction, s and sb are routed alike, and dummy poly lies beside both ends of the pair. A metal4 line on the left edge joins every vdd rail, and the write data d and db come down on metal4 to the bottom edge.
+The column stacks, from the bottom, the output latch, the sense amplifier with its isolation and write cut-off PMOS, the write driver, 16 bitcells in mirrored pairs and the precharge-equalize, in 2.43 by 95.7 um (233 um2, and 307 um2 in signoff's column.area_um2, which is the box of every layer). Sixteen columns abut along the word line to 38.9 by 95.7 um (3720 um2) of array. The decoder, control, sense-enable delay and input latches are not drawn. The sense amplifier's input pair lies side by side in one diffusion, with the tail's two fingers between them. The two halves are mirror images about the column's centre line with the same poly direction, s and sb are routed alike, and dummy poly lies beside both ends of the pair. A metal4 line on the left edge joins every vdd rail, and the write data d and db come down on metal4 to the bottom edge.
 
 ![Column layout, in four pieces from the bottom](column.png)
 
 ## Results
 
-From the CI run of this tree (`make check`, which runs `signoff run` on the zamline, bitcell and column configurations).
+From the CI run of this tree (`make check`, which runs `signoff run` on the zamline, bitcell and column configurations). The margin is the distance from the limit.
 
-| Row | Limit | Figure | Where | Netlist |
-|---|---|---|---|---|
-| function_tt, function | 0 errors of 512 | 0 at every corner | tt, ss, ff, sf, fs | extracted column |
-| latch_margin (project) | at least 100 ps | 393 ps (858 ps the most) | ff | extracted column |
-| setup_hold (project) | 0 errors of 96 | 0 at every corner | tt, ss, ff, sf, fs | extracted column |
-| read_snm | at least 160 mV | 330 mV | sf, 1.62 V, 105 C | extracted bitcell |
-| read SNM mean - 4 sigma, 200 samples | at least 60 mV | 298 mV cold, 270 mV hot | sf, 1.62 V | extracted bitcell |
-| write trip mean - 4 sigma, 200 samples | at least 150 mV | 331 mV cold, 306 mV hot | fs, 1.62 V | extracted bitcell |
-| split | at least 100 mV | 242 mV | fs | extracted column, fifteen neighbours |
-| read_access | at most 4 ns | 1.92 ns | ss | schematic decoder, extracted column |
-| wl_delay (project) | at most 1.0 ns | 0.81 ns | ss | schematic decoder, extracted column |
-| power | at most 250 uW | 245.6 uW | tt, 1.8 V, 27 C | extracted column |
-| sense_offset (project) | sigma at most 15 mV | 11.0 mV | ss, 105 C, 50 samples | schematic sense amplifier |
-| hold_leakage (stretch) | at most 5 nA per bit | 3.4 nA | ff, 1.98 V, 105 C | extracted column |
+| Row | Limit | Figure | Margin | Where | Netlist |
+|---|---|---|---|---|---|
+| function_tt, function | 0 errors of 512 | 0 at every corner | | tt, ss, ff, sf, fs | extracted column |
+| latch_margin (project) | at least 100 ps | 393 ps (858 ps the most) | 293 ps | ff | extracted column |
+| setup_hold (project) | 0 errors of 96 | 0 at every corner | | tt, ss, ff, sf, fs | extracted column |
+| read_snm | at least 160 mV | 330 mV | 170 mV | sf, 1.62 V, 105 C | extracted bitcell |
+| read SNM mean - 4 sigma, 200 samples | at least 60 mV | 298 mV cold, 270 mV hot | 210 mV | sf, 1.62 V, 105 C | extracted bitcell |
+| write trip mean - 4 sigma, 200 samples | at least 150 mV | 331 mV cold, 306 mV hot | 156 mV | fs, 1.62 V, 105 C | extracted bitcell |
+| split | at least 100 mV | 242 mV | 142 mV | fs | extracted column, fifteen neighbours |
+| latch_split (project) | at least 66 mV | 88 mV | 22 mV | fs | extracted column |
+| read_access | at most 4 ns | 1.92 ns | 2.08 ns | ss | schematic decoder, extracted column |
+| wl_delay (project) | at most 1.0 ns | 0.81 ns | 0.19 ns | ss | schematic decoder, extracted column |
+| power | at most 250 uW | 245.6 uW | 4.4 uW | tt, 1.8 V, 27 C | extracted column |
+| sense_offset (project) | sigma at most 15 mV | 11.0 mV | 4.0 mV | ss, 105 C, 50 samples | schematic sense amplifier |
+| hold_leakage (stretch) | at most 5 nA per bit | 3.4 nA | 1.6 nA | ff, 1.98 V, 105 C | extracted column |
+| model_access | within 15% | 3.2% | 11.8 points | tt | model against the extracted column |
+| model_split (project) | at least 100 mV | 318 mV | 218 mV | tt | model |
+| march_bench | 0 failures | 0 | | Icarus | real-number model |
+| march_reset | 0 unknown outputs | 0 | | Icarus | RTL |
+| flow_violations | 0 | 0 | | slow and fast | routed controller |
+| flow_setup | at least 0 ns | 2.663 ns | 2.663 ns | slow (ss, 1.60 V, -40 C Liberty) | routed controller |
+| flow_hold | at least 0 ns | 0.212 ns | 0.212 ns | fast (ff, 1.95 V, 100 C Liberty) | routed controller |
 
 The split is taken at sae 10% of vdd at column 15, the farthest from the word-line drivers, on word 15. Read SNM sigma is 11.0 mV cold and 12.1 mV hot, and write trip sigma 27.1 mV cold and 28.3 mV hot. The sense-offset row simulates the sense amplifier alone from its schematic.
 
@@ -98,11 +130,83 @@ The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words hol
 
 The total meets the 250 uW row, and misses the plan's 225 uW budget by about 21 uW. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.2 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
 
-![Read butterfly](butterfly.png)
-![Access window](window.png)
-![Read waveforms](read.png)
 
-The butterfly and the read waveforms come from `make plots` (the snm bench at sf, 1.62 V, 105 C and the read bench at tt), the window plot from the table in `doc/window.md`.
+## Mismatch
+
+![Read butterfly](butterfly.png)
+
+The butterfly is the snm bench's at sf, 1.62 V, 105 C, the worst corner of the read_snm row (`make plots`).
+
+![Read SNM, write trip and sense offset over their mismatch samples](mismatch.png)
+
+The histograms hold every sample of the mismatch rows, from `signoff sim signoff/zamline.toml snm write sense` with the rows' own seeds, as `make plots` runs it. They give the same means and sigmas as the CI run: read SNM 342 and 318 mV mean with 11.0 and 12.1 mV sigma at sf, 1.62 V, -40 and 105 C; write trip 439 and 419 mV mean with 27.1 and 28.3 mV sigma at fs; sense offset 9.2 and 11.0 mV sigma at ss, -40 and 105 C. The dotted lines are the goals of 60 mV (read SNM) and 150 mV (write trip) for the mean less 4 sigma, which every sample also clears.
+
+## Read-access model
+
+The model reads access as t(clk to clk_d) + t(chain) + t(SA) + t(out), and the split as I_read (t_sae - t_WL,far) / C_bl. Its bench (`model`) runs five small block decks at the corner on the extracted column and bitcell:
+
+| Block | Gives |
+|---|---|
+| front end: control, sense-enable delay and decoder, with the 16 columns' cells, sense amplifiers, precharge and write drivers as loads and the strap ladder on word line 15 | t(clk to clk_d), t(chain), t_WL,far and its fall at the farthest column, t_sae at 10%, and their waveforms |
+| cell under the far word line's waveform | I_read, the mean current from the word line's 50% point to the earlier of sae and its fall |
+| cell at the word line's peak, bit line 0.4 V down | the current for the bit-line slope |
+| extracted column, word line up in 50 ps as precharge ends | C_bl, from the slope of the falling bit line from 0.3 to 0.5 V below vdd, once the word line has settled |
+| extracted column under the replayed pre_b, word line and sae | t(SA), sae to the latch deciding, and t(out), latch to dout, the slower of a 1 and a 0, and the latch split (s - sb at sae 10%) |
+
+The cell and bit-line blocks run for a 1 (read on blb) and a 0 (read on bl), and the model takes the smaller split. At tt, 1.8 V, 27 C the terms are 0.157 ns clock, 0.590 ns chain, 0.068 ns sense and 0.422 ns output, so 1.237 ns against 1.278 ns on the whole macro (3.2% short). On bl the cell draws 75 uA in the window (123 uA at the word line's peak) into 26.4 fF, so the split is 318 mV against 347 mV on the whole macro, and the latch split 102 mV against 112 mV. These figures are from the model's blocks on the netlists of `signoff sim signoff/zamline.toml model --corner tt`, and the CI run gives the rows.
+
+![Model access and split over process, supply and temperature, with the transistor runs](shmoo.png)
+
+`make shmoo` runs the blocks at every process, at 1.62, 1.8 and 1.98 V and -40, 27 and 105 C (45 runs, 40 core-minutes), and the table in `doc/shmoo.md` sets each point beside the read bench on the whole macro from `make crossings`. The model's access is 1.4 to 6.3% short at every point. Its split is under the transistors' at 43 of the 45 points, by up to 36% (tt, 1.8 V, -40 C: 349 against 542 mV), and over at tt and ss, 1.62 V, -40 C (390 against 346 mV and 340 against 320 mV). The transistor split's jump at tt, 1.8 V, -40 C (542 mV, against 347 mV at 27 C) has not been examined. The least model split is 189 mV and the least model latch split 67 mV, both at fs, 1.62 V, 105 C, where the transistors give 242 mV and 88 mV.
+
+## Self-test
+
+The March C- controller (`rtl/march_c.sv`) runs the six elements over the 16 words with solid 0 and 1 data, and flags a failing word in its fail map.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the macro's clk, and its only clock |
+| rst | input | synchronous, active high |
+| dout[15:0] | input | the macro's read data |
+| addr[3:0], we, din[15:0] | output | to the macro |
+| fail_map[15:0] | output | bit w set when a read of word w returned wrong data or X |
+| done | output | set after the last read has been compared |
+| pass | output | done with an empty fail map |
+
+The sequence is up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0 and r0, 160 operations, and done rises 161 cycles after reset. Every register is on the falling edge, so addr, we and din change 10 ns away from the macro's rising edge, and dout is compared at the falling edge after its read, 6 ns after the 4 ns access limit.
+
+The real-number model of the macro (`rtl/zamline_model.sv`) carries each column's bit-line voltages in millivolts, the latch split that s and sb pass to the sense latch, a sense offset of alternating sign by column, and the read access delay. A column reads the sign of its bit-line difference, scaled to the latch split, plus its offset. The split, latch split and access are the read-access model's at tt, 1.8 V, 27 C (318 mV, 102 mV and 1.237 ns in `tb/model_figures.csv`, which `make shmoo` writes and CI does not rebuild), and the offset is six times the sense bench's 11.0 mV sigma (66 mV). The model reports every setup (2 ns) and hold (1 ns) violation of addr, we and din, and puts X into the word or onto dout of a violated access.
+
+The March bench runs the controller against the model in 13 cases, each from reset, and checks the whole fail map of each. It also checks addr, we and din every cycle against its own 160-operation March C- sequence, and that done rises on the 161st falling edge.
+
+| Case | Fail map |
+|---|---|
+| clean array | 0000 |
+| stuck-at-0 cell, word 5 | 0020 |
+| stuck-at-1 cell, word 11 | 0800 |
+| coupling, a rise in word 3 forces 0 into word 9 | 0200 |
+| coupling, a rise in word 12 forces 1 into word 4 | 0010 |
+| address 6 also selects word 10 | 0440 |
+| address 13 selects word 2 | 2004 |
+| one flipped cell read in each of the five read elements | 418a |
+| one cell forced to X, word 12 | 1000 |
+| clean, stuck-at-0 and stuck-at-1 at the split row's 100 mV floor | ffff |
+| latch split below the offset | ffff |
+
+At the 100 mV floor the latch sees 32 mV, under the 66 mV offset, so every word is expected to fail there. The macro itself keeps at least 88 mV at the latch (fs), which the latch_split row holds at 66 mV. The timing bench checks the setup and hold reports at 2.1 and 1.9 ns before and 0.9 and 1.1 ns after the edge, and that dout changes at the access delay. The reset test checks every output bit for X or Z after reset.
+
+The controller was placed and routed by the stock OpenROAD flow on sky130hd at 50 MHz (`flow/run.sh`), with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty and a 5% derate. addr, we and din are constrained to the macro's 2 ns setup and 1 ns hold, and dout arrives 4 ns after the edge.
+
+| Figure | Value |
+|---|---|
+| cells, without tap cells | 274 |
+| core area | 4848 um2 (die 5460 um2, cells 2305 um2) |
+| worst setup slack | 2.663 ns (slow, dout to the fail map) |
+| worst hold slack | 0.212 ns (fast) |
+| setup and hold slack at the macro's inputs | 5.39 and 10.5 ns (slow), 7.02 and 9.50 ns (fast) |
+| routing and DRC violations | 0 |
+
+![Routed March C- controller](march_layout.png)
 
 ## Blocks
 
@@ -118,4 +222,4 @@ The butterfly and the read waveforms come from `make plots` (the snm bench at sf
 
 ## Limits of this release
 
-The power row is met with 4.4 uW to spare, and the plan's 225 uW budget is not (see Power). The read-access model, the SystemVerilog model, the March C- controller and its planted fault are not built. `signoff/pending` lists each.
+The power row is met with 4.4 uW to spare, and the plan's 225 uW budget is not (see Power). The decoder, control, sense-enable delay and input latches are schematic, with estimated wire loads. The model's split is not a sign-off figure away from tt, where the split row on the whole macro holds at every corner.

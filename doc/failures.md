@@ -76,7 +76,10 @@ In attempt 8 the cut-off gates took we_l straight from the input latch. we_l cha
 With a chain of two 0.45 um stages, shorting both left sae_n falling straight after clk_d. The read word line is cut by sae_n, so it never rose at the far column, dout never moved, and the read bench's word-line and access measures found nothing. A run without figures is no catch. The chain became four 0.27 um stages with the same delay (0.25 um since attempt 8), and the planted fault drops two of them, so the word line still rises and the split falls to a few tens of millivolts. Since the read word-line cut moved to the second stage, the fault fires sae with the cut, and in the CI run the split fell to at most 48 mV at tt, ff and sf, while at ss and fs the faulty read never moved dout.
 
 ## Model split from the peak read current
-The first read-access model took the cell's read current with its word line held at the far word line's peak (123 uA at tt) and gave a split of 570 mV at tt, against 347 mV from the read bench on the whole macro. The far word line is still rising through most of the window between its 50% point and sae (it peaks at 1.58 V only as sae starts, and at 1.21 V at sf, review P2-3), so the cell draws far less than its peak current for most of that time. The model now takes the cell's mean current under the far word line's own waveform, replayed from the front-end block, from its 50% point to the earlier of sae and its fall (75 uA at tt). Its split at tt is 349 mV (`signoff sim signoff/zamline.toml model --corner tt`). The sense deck of the first model also read only a 1, while the read bench takes the slower of a 1 and a 0, and the model's access was 6.5% short at tt; with both values it is 3.2% short.
+The first read-access model took the cell's read current with its word line held at the far word line's peak (123 uA at tt) and gave a split of 570 mV at tt, against 347 mV from the read bench on the whole macro. The far word line is still rising through most of the window between its 50% point and sae at 10% (it peaks at 1.58 V at tt only as sae starts, and at 1.40 V at sf, 1.62 V, -40 C), so the cell draws far less than its peak current for most of that time. The model now takes the cell's mean current under the far word line's own waveform, replayed from the front-end block, from its 50% point to the earlier of sae at 10% and its fall (75 uA at tt). In all 45 points of `make shmoo` the word line falls after sae at 10%, so the fall branch of the equation is reached only in its unit test. The sense deck of the first model also read only a 1, while the read bench takes the slower of a 1 and a 0, and the model's access was 6.5% short at tt. With both values it is 3.2% short.
+
+## Bit-line capacitance taken inside the word line's rise
+The model then took C_bl from the falling bit line between 0.1 and 0.3 V below vdd, with the word line rising in 150 ps from the moment precharge ends. At ff, 1.98 V, -40 C that whole window lay inside the word line's rise, so the cell drew less than the steady current that the equation divides by, and C_bl came out at 27.3 fF where a steady probe current gives 21.5 fF (review M1). C_bl then grew with the supply, which junction capacitance does not do, and the model's split at 1.98 V fell up to 24% below the column's own. Raising the word line before precharge ends does not help, because precharge cannot hold the bit line against the cell (it sagged 0.3 V). The word line now rises in 50 ps as precharge ends, the window is 0.3 to 0.5 V below vdd, and the current is taken at 0.4 V below vdd. C_bl is 25.6 and 26.4 fF at tt (the two bit lines) and 24.4 fF at ff, 1.98 V, -40 C, and the split there rose from 340 to 381 mV against 462 mV on the whole macro (model blocks run on the saved netlists of those corners). Both bit lines are now taken, and the split is the smaller side's.
 
 ## March controller blind to an unknown dout
 The first controller compared dout with `!=`, which gives X when dout holds X, and the `if` took that as a pass. With the real-number model's sense offset set to zero, so that every read of a balanced column gives X, the controller ended with pass high and an empty fail map after 80 unknown reads (the March bench with `+offset_mv=0`, run on the first controller). The compare is now `!==`, so an unknown read is flagged at its address. Synthesis treats both alike.
