@@ -25,7 +25,7 @@ Zamline is a 16-word by 16-bit 6T SRAM line buffer for a CMOS image sensor, on S
 
 ## Results
 
-Figures from the CI run of this tree (`make check` on a clean clone with an empty HOME, 4362 s wall on 8 cores with 6 runs at once). The bitcell and the column are drawn in Magic and extracted (capacitance only, with the word-line strap's resistance added between columns). Every whole-macro figure is on the extracted column driven by the schematic decoder, control, sense-enable delay and input latches.
+Figures from the CI run of this tree (`make check` on a clean clone with an empty HOME, 4684 s wall on 8 cores with 6 runs at once). The bitcell and the column are drawn in Magic and extracted (capacitance only, with the word-line strap's resistance added between columns). Every whole-macro figure is on the extracted column driven by the schematic decoder, control, sense-enable delay and input latches.
 
 | Row | Limit | Figure | Netlist |
 |---|---|---|---|
@@ -45,7 +45,7 @@ Figures from the CI run of this tree (`make check` on a clean clone with an empt
 | March C- controller, routing and DRC violations | 0 | 0 | routed on sky130hd |
 | Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 2.663 ns setup, 0.212 ns hold | routed on sky130hd |
 
-The bitcell and column configurations gave SIGNOFF PASS, with zero DRC errors in both decks and an LVS match. The zamline configuration gave SIGNOFF PASS, and the four planted faults were caught. The whole-macro runs took 42 to 46 minutes each on one core, so CI is well over the 30 minute aim. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 95.7 um (signoff's column.area_um2, 307 um2, is again the box of every layer). The power breakdown by block is in the datasheet.
+The bitcell and column configurations gave SIGNOFF PASS, with zero DRC errors in both decks and an LVS match. The zamline configuration gave SIGNOFF PASS, and the four planted faults were caught. The whole-macro macro runs took 42 to 45 minutes each on one core, so CI is well over the 30 minute aim. Under the sense-chain fault the read bench gave a split of 5 to 48 mV (its log), and at ss and fs signoff counted those runs as giving no value because the faulty read never moved dout. The same fault gave a model split of 0 mV. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 95.7 um (signoff's column.area_um2, 307 um2, is again the box of every layer). The power breakdown by block is in the datasheet.
 
 The datasheet is in `doc/datasheet.md`, the bitcell sizing search in `doc/window.md`, the read and timing benches over every process, supply and temperature in `doc/crossings.md`, the read-access model over the same points in `doc/shmoo.md`, the design review in `doc/design_review.rst` and the design failures met so far in `doc/failures.md`. Items not built or not met yet are listed in `signoff/pending`.
 

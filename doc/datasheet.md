@@ -130,7 +130,6 @@ The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words hol
 
 The total meets the 250 uW row, and misses the plan's 225 uW budget by about 21 uW. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.2 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
 
-
 ## Mismatch
 
 ![Read butterfly](butterfly.png)
