@@ -110,7 +110,7 @@ log=$folder/$bench.log
 
 # COMPILE
 # The model comes first, so that march_c, which has no timescale of its own, takes its 1 ns.
-if ! iverilog -g2012 -Wall -Wno-timescale -s "${bench}_tb" -o "$folder/$bench.vvp" \
+if ! iverilog -g2012 -Wall -Wno-timescale -I "$root/tb" -s "${bench}_tb" -o "$folder/$bench.vvp" \
     "$root/rtl/zamline_model.sv" "$root/rtl/march_c.sv" "$root/tb/${bench}_tb.sv" \
     >"$folder/$bench.compile.log" 2>&1; then
   cat "$folder/$bench.compile.log" >&2

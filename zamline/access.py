@@ -293,7 +293,7 @@ def blocks(folder, header, netlist_path, vdd):
         t_start, t_end = need(found, [f"t_{line}_start", f"t_{line}_end"], f"column slope of a {stored}")
         c_bl = ramp_capacitance(i_slope, t_end - t_start, SLOPE_END - SLOPE_START)
         sides.append({"i_read": i_read, "i_peak": i_peak, "c_bl": c_bl,
-                      "split": split(i_read, t_sae_start - t_clk, t_wl_far - t_clk, t_wl_fall - t_clk, c_bl)})
+                      "split": split(i_read, terms["t_sae_start"], terms["t_wl_far"], terms["t_wl_fall"], c_bl)})
     terms.update(min(sides, key=lambda side: side["split"]))
 
     # SENSE AND OUTPUT

@@ -13,12 +13,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/zamline.toml"
+from .crossings import CONFIG, PROCESSES, ROOT, SUPPLIES, TEMPERATURES
+
 OUT = ROOT / "build/shmoo"
-PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
-SUPPLIES = [1.62, 1.8, 1.98]
-TEMPERATURES = [-40, 27, 105]
 CROSSINGS = ROOT / "doc/crossings.md"
 FIGURES = ROOT / "tb/model_figures.csv"
 
@@ -82,7 +79,6 @@ def plot(results, transistors, path):
         axes[1][column].set_xlabel("vdd (V)")
     axes[0][0].set_ylabel("read access (ns)")
     axes[1][0].set_ylabel("split (mV)")
-    axes[1][0].axhline(100, color="grey", linestyle=":")
     for column in range(len(PROCESSES)):
         axes[0][column].axhline(4, color="grey", linestyle=":")
         axes[1][column].axhline(100, color="grey", linestyle=":")
