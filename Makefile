@@ -89,6 +89,8 @@ check: $(VENV)/bin/python all
 	  python3 -m zamline.runtimes build/signoff/$$name --over 60; \
 	  case "$$(tail -n 1 build/signoff-$$name.txt)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
+	echo "== ngspice time over every configuration, from each run's own log:"; \
+	python3 -m zamline.runtimes build/signoff --over 100000; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Datasheet plots from the snm bench at its worst corner, the read bench at tt and the mismatch rows' runs.
@@ -123,3 +125,12 @@ crossings: export PATH := $(abspath $(VENV))/bin:$(PATH)
 crossings: $(VENV)/bin/python all
 	python3 -m zamline.crossings --jobs $(JOBS) $(KEEP) > build/crossings.md
 	mv build/crossings.md doc/crossings.md
+
+.PHONY: convergence
+
+# Step control of every transient bench at ss and fs under tighter settings, outside CI.
+# The table is kept even when a run fails, and the target then fails.
+convergence: export PATH := $(abspath $(VENV))/bin:$(PATH)
+convergence: $(VENV)/bin/python all
+	python3 -m zamline.convergence --jobs $(JOBS) $(KEEP) > build/convergence.md; \
+	status=$$?; mv build/convergence.md doc/convergence.md; exit $$status

@@ -11,6 +11,8 @@
 + v(xdut.xcore.xcol8.xol_qob)=0 v(xdut.xcore.xcol9.xol_qo)=0 v(xdut.xcore.xcol10.xol_qob)=0 v(xdut.xcore.xcol11.xol_qo)=0
 + v(xdut.xcore.xcol12.xol_qob)=0 v(xdut.xcore.xcol13.xol_qo)=0 v(xdut.xcore.xcol14.xol_qob)=0 v(xdut.xcore.xcol15.xol_qo)=0
 
+* Bit errors are the same at the tightest setting, so the bench keeps ngspice's default step control.
+.options method=trap reltol=1e-3
 .tran 100p 1290n
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

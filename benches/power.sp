@@ -31,6 +31,8 @@ cdout13 dout13 0 10f
 cdout14 dout14 0 10f
 cdout15 dout15 0 10f
 
+* Trap at the print step agrees with the tightest setting within 0.2% at ss and fs.
+.options method=trap reltol=1e-3
 .tran 100p 245n
 
 * Four warm-up cycles, then eight cycles of write and read.

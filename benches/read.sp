@@ -8,7 +8,10 @@
 * The latch nodes carry the extracted column's flat names (xol_qo), which a schematic run lacks.
 .ic v(xdut.xcore.xcol15.xol_qo)=0
 
-.tran 100p 90n
+* Gear at a 20 ps step agrees with the tightest setting within 2% at ss and fs. Trap at the print
+* step read the split 11% low at ss and the latch split 27% high at fs.
+.options method=gear
+.tran 100p 90n 0 20p
 
 * CYCLES: write word 15, read it (1 on column 15), write its inverse, read it (0)
 * The isolation PMOS turn off early in the sae edge, so the split is taken at sae 10%.

@@ -63,10 +63,11 @@ alter @vblb[pwl] = blbpoints
 let stop = steps*period
 
 * RUN
-* No maximum step is given. With 20 ps, ngspice stopped past 130 ns on a timestep of one
-* rounding unit at a source breakpoint (timestep too small); the edges still get breakpoints.
+* The largest step is the 50 ps print step, which gave the same offsets as 10 ps in a third of the
+* time; at 100 ps the latch decided wrong 65 mV splits. With trap at 20 ps, ngspice stopped past
+* 130 ns on a timestep of one rounding unit at a source breakpoint (timestep too small).
 save v(bl) v(blb) v(sae) v(s) v(sb) v(dout)
-tran 10p $&stop
+tran 50p $&stop
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v(bl) v(blb) v(sae) v(s) v(sb) v(dout)

@@ -11,7 +11,10 @@
 + v(xdut.xcore.xcol8.xol_qob)=0 v(xdut.xcore.xcol9.xol_qob)=0 v(xdut.xcore.xcol10.xol_qo)=0 v(xdut.xcore.xcol11.xol_qo)=0
 + v(xdut.xcore.xcol12.xol_qo)=0 v(xdut.xcore.xcol13.xol_qo)=0 v(xdut.xcore.xcol14.xol_qob)=0 v(xdut.xcore.xcol15.xol_qob)=0
 
-.tran 100p 245n
+* Gear at a 50 ps step keeps the latch margin within 2% of the tightest setting at ss and fs,
+* where trap at the print step read it 43 ps low.
+.options method=gear
+.tran 100p 245n 0 50p
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xdut.xcore.wl0_15) v(xdut.xcore.wl15_15) v(xdut.xcore.wl5_15) v(xdut.xcore.wl10_15) v(xdut.xcore.wl6_15) v(xdut.xcore.wl9_15)

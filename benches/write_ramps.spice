@@ -18,7 +18,9 @@ vblb blb_src 0 PWL(0 {blbstart} 2n {blbstart} 3n {vdd} 4n {vdd} 24n {blbend} 26n
 rblb blb_src blb 200
 
 * RAMPS
-* Both ramps run on the same instance, so one mismatch sample is measured both ways.
+* Both ramps run on the same instance, so one mismatch sample is measured both ways. Trap at the
+* 10 ps print step agrees with the tightest setting within 0.1 mV at ss and fs.
+.options method=trap reltol=1e-3
 .control
 tran 10p 26n
 wrdata ramp_bl.txt v(bl) v(q) v(qb)

@@ -9,7 +9,10 @@ DR21 come from the review of the first whole macro. P1 is the review of the firs
 the review of the read word-line cut and the write cut-off that brought power under its row. M1 to
 M11 come from the review of the read-access model, the real-number model, the March C- controller,
 its benches and its flow, made by reading them, by block and Icarus runs on copies, and by static
-timing of the routed controller at four Liberty corners.
+timing of the routed controller at four Liberty corners. DR22 to DR35 come from the review of the
+released macro, by its CI on a clean clone, by reading, and by runs on copies under other solver
+settings and controller slips. DR36 to DR40 come from the review of the plan's parts beyond the
+specification. Findings on parts not built yet are open and say so.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +340,117 @@ timing of the routed controller at four Liberty corners.
      - The cell and slope decks run for both bit lines, and the smaller split is taken
      - model_split row
      - fixed
+   * - DR22
+     - fs, 1.62 V, 105 C, word 15, checkerboard data: mirrored columns put a bit line 0.26 um from the neighbour's bit line in metal2 (6.15 fF a facing pair), and an interior column whose neighbours read the opposite value keeps 151 mV of split and 41 mV at the latch, under the 66 mV latch_split row; the signed-off read observes column 15, an edge column, on a column extracted alone
+     - high
+     - Sixteen columns drawn as one array and extracted as one cell, with every other column's bit-line pair twisted at the array's middle so that a neighbour's swing reaches both lines of a pair equally; split and latch_split taken at the edge column and at an interior column
+     - split and latch_split on the extracted array (not built yet)
+     - open; the array is not drawn yet
+   * - DR23
+     - Three mirrored columns in Magic DRC: fourteen via3 pairs 0.13 um apart on the shared vdd edge (via3.2) and a 0.12 um metal2 gap at the sense amplifier (met2.2); a single column is clean
+     - medium
+     - The array drawn as one cell and checked as a whole
+     - DRC of the array in the column configuration (not built yet)
+     - open; the array is not drawn yet
+   * - DR24
+     - ss, read of a 1 at column 15: 330 mV on the bit lines but 95 mV on s and sb at sae 10% (sf: 621 and 171 mV), because the isolation and write cut-off PMOS in series (about 13 kohm into 16 fF) stop conducting early in the sae edge
+     - medium
+     - One pass device a side, less capacitance on s and sb and a sharper sae edge, so that the latch sees at least 60% of the split
+     - latch_split on the extracted array, and the crossings table (not built yet)
+     - open; the converged latch split is 69.2 mV at fs against its 66 mV row (convergence table)
+   * - DR25
+     - Extracted column: sb reaches the output latch's sense gate through 8.18 um of metal2 against 1.47 um for s (1.81 against 0.89 fF), about -6 mV of systematic offset that the schematic sense bench cannot see
+     - medium
+     - Both sense gates at the same depth with the same neighbours; the sense bench on the extracted sense amplifier and output latch
+     - sense_offset on the extracted leaves (not built yet)
+     - open
+   * - DR26
+     - Extracted column: bl carries 2.07 fF to vdd under the metal4 vdd line against 1.12 fF on blb, so a 0 reads about 7 mV smaller than a 1 at fs; the two dummy poly stripes beside the sense pair float
+     - low
+     - Move or mirror the vdd line, and tie the dummies to vss
+     - the extraction's bl and blb totals in the datasheet (not built yet)
+     - open
+   * - DR27
+     - The released CI: five macro runs of 1839 to 1953 s, hold 593 s, timing 276 to 337 s, the fault's five reads in a row and 1020 short runs, about 265 core-minutes, so about 135 minutes on a 2-core machine against its 120-minute limit. Sparse 1.3 spends half of a whole-macro run factoring about 14,600 equations
+     - high
+     - KLU in the [spice] options of every configuration; the budget is 150 core-minutes of ngspice time, counted from each run's own log. The sense bench's print step went from 10 to 50 ps (same offsets on four samples at ss, a third of the time). No bench uses .noise
+     - CI record in the README, with `python3 -m zamline.runtimes` over build/signoff
+     - CIRECORD
+   * - DR28
+     - ss, short whole-macro run: split 302 mV at the defaults against 367 mV at reltol 1e-4 and 361 mV with gear at 20 ps; latch_margin 40 ps low; at fs the latch split read 87.7 mV at the defaults and 68 to 70 mV converged, against its 66 mV row
+     - high
+     - `make convergence` runs each transient bench at ss and fs under five to seven step controls and keeps the cheapest whose figures agree within 2% of gear at 20 ps with reltol 1e-4. read: gear at 20 ps; timing: gear at 50 ps; power and macro: the defaults; the latch_margin row moved from the macro bench to the timing bench
+     - the convergence table in the docs; the step control stated in each deck
+     - CONVSTATE
+   * - DR29
+     - tt, 1.8 V, 27 C: 245.6 uW against the 250 uW row (1.8% margin), with the largest levers in s and sb swinging fully (about 25 uW), the output latch and sense internals (about 36 uW) and the write's second bit line (about 18 uW), not in the read swing
+     - medium
+     - Taken up by the sense-path and power work, with a project row at the plan's 225 uW budget
+     - power row, and a 225 uW project row (not built yet)
+     - open; no circuit changed here
+   * - DR30
+     - The far word line's peak is set by the early cut, not the strap; the split jumps at tt, 1.8 V, -40 C (542 against 347 mV at 27 C, both at the default step control); the datasheet gave the low bit line at tt as 1.2 V, where the released waveforms showed 1.0 V at the default step control
+     - low
+     - The datasheet level is corrected from the converged read at tt. The jump and the peak are taken up with the sense-path work
+     - read bench at tt; crossings table
+     - datasheet level fixed (1.11 to 1.13 V at tt, converged read); the jump and the peak are open
+   * - DR31
+     - Copies of the controller with done as a one-cycle pulse, pass not gated by done, writes that go on after done, dout[0] never compared, and a reset that leaves a compare pending all passed the March and reset benches, and `tb/run.sh` exited 0 on a failing bench
+     - medium
+     - The March bench checks done, pass, both maps and we for 32 cycles after done (320 in the clean run), pass low whenever done is low, a one-cycle reset after the read and after the write of word 7 in every element, and a stuck case on each dout bit. `tb/run.sh` exits 1 on failures unless called with --figure, as the sign-off benches are
+     - march_bench; five controller mutants in pytest; planted fault march_reset_pending
+     - fixed; the mutants give 51, 40, 1, 10 and 15 failures, and the planted fault 15 (`signoff sim` of march on a patched copy)
+   * - DR32
+     - With solid data, a macro whose read leaves dout at the previous read's value passed at every address but 0 and 15
+     - medium
+     - Each element writes and expects its value XOR addr[0]
+     - march_bench case of a read of address 7 that never fires (word map 0080); a solid-background mutant in pytest
+     - fixed
+   * - DR33
+     - The March bench on the synthesised controller (kit cell models in Icarus) gave map X000 in the unknown-cell case, because Yosys builds !== as !=
+     - medium
+     - The March and reset benches also run on the flow's own synthesis as march_gates and reset_gates, with rows of their own. The unknown-cell case stays in that bench as a listed miss, and the datasheet calls X detection a simulation aid
+     - march_bench_gates and march_reset_gates rows
+     - fixed, with the unknown-cell case a listed miss on gates (3 lines, printed as misses)
+   * - DR34
+     - dout[3] stuck at 0 gave word map ffff, the same as a latch split under the offset, and an access of 4.5 to 9.9 ns passed because dout was compared at the falling edge
+     - low
+     - A 16-bit column map beside the word map; the datasheet states that the self-test does not screen the 4 ns read access
+     - march_bench, with a stuck case on each of the 16 dout bits and both maps checked in every case
+     - fixed
+   * - DR35
+     - `zamline/runtimes.py` took a run's time from its deck to its log, and the deck is written while it waits for a core, so a fault read of about 166 s was reported as 304 s; the README's 42 to 45 minutes a macro run and 4684 s were not reproduced (1839 to 1953 s, 3375 s)
+     - low
+     - Each ngspice run is timed from its own log's creation to its last write, and `make check` prints the total over every configuration
+     - tests/test_runtimes.py; CI record in the README
+     - fixed
+   * - DR36
+     - A read with the replica timer at tt, 1.8 V, 27 C: the detector fires near the far word line's 50% point and the cut still passes five gates, so the word line stays up about 0.45 ns against 0.21 ns today, and swing and power grow
+     - high
+     - The split budgeted as (vdd - V_trip)/k + I_read t_post / C_bl, the replica tripping early enough that the word line falls no later than today, its word line gated by the read
+     - rows of the replica-timer mode (not built yet)
+     - open; the replica timer is not built
+   * - DR37
+     - tt, 1.8 V, 27 C, power bench on an extracted array with a grounded shield on every shared column edge: each bit line gains at least 6 fF, about 15 uW, so the macro would draw about 260 uW against the 250 uW row; a neighbour reading the opposite value costs the same energy without a shield
+     - high
+     - Cancel the coupling by twisting every other column's pair at the array's middle, measure the extracted array's power before it replaces the column, and land the power cuts with it
+     - power row on the extracted array (not built yet)
+     - open; the array is not drawn yet
+   * - DR38
+     - A write with the negative bit-line assist at fs, -40 C, near the low-voltage floor: a kick at a fixed delay leaves nbl and the written lines near +0.27 V, and at 1.98 V a 100 fF kick reaches -0.31 V, 2.29 V across the access and wen devices
+     - high
+     - Release the foot when a dummy written bit line is below about 50 mV, size the kit's MIM capacitor from charge, and allow the assist only up to 1.5 V with nbl above -0.3 V
+     - write-disturb and nbl row, low-voltage write-margin row (not built yet)
+     - open; the write assist is not built
+   * - DR39
+     - The CI table left the mode rows out (about 58 more core-minutes), and a converged read run costs more than at the defaults
+     - medium
+     - The budget is 150 core-minutes measured from CI's own run list, every mode row counted when it is built, and `make modes` for the corners that do not bound a row
+     - CI record in the README
+     - DR39STATE
+   * - DR40
+     - In low-voltage operation an 8 ns access compared at the falling edge gives -1.34 ns of slack on the routed controller (ss, 1.60 V Liberty)
+     - medium
+     - dout is compared at the next rising edge and constrained at 8 ns after the edge (0.9 ns hold); the routed controller is also timed at the kit's 1.28 V Liberty, and a project row holds the dout path there
+     - flow_setup, flow_hold and flow_dout_low_voltage rows
+     - fixed for the dout path (8.980, 11.194 and 1.449 ns at slow, fast and 1.28 V); the whole controller does not close at 1.28 V (-5.283 ns from rst), which the modes will need

@@ -14,6 +14,10 @@ export SLOW_LIB_FILES = $(MARCH_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(MARCH_LIBS)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# The kit's lowest logic Liberty, the floor of low-voltage operation. The routed controller is
+# timed there after the flow, which neither places nor repairs for it.
+export MARCH_LOW_VOLTAGE_LIB = $(MARCH_LIBS)/sky130_fd_sc_hd__ss_n40C_1v28.lib
+
 # Timing is repaired in post_cts.tcl, once the SDC has been read again with the clock propagated.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(MARCH_FLOW)/post_cts.tcl

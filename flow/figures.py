@@ -32,10 +32,10 @@ def read_metric(metrics, key):
     return value
 
 
-def parse_slack(text):
+def parse_slack(text, checks=("setup", "hold")):
     found = {}
     for line in text.splitlines():
-        match = re.fullmatch(r"march_slack (setup|hold) (\S+)", line.strip())
+        match = re.fullmatch(r"march_slack (\w+) (\S+)", line.strip())
         if not match:
             continue
         try:
@@ -43,7 +43,7 @@ def parse_slack(text):
         except ValueError:
             raise FigureError(f"unreadable slack line: {line.strip()}") from None
         found[match.group(1)] = seconds * 1e9
-    for check in ("setup", "hold"):
+    for check in checks:
         if check not in found:
             raise FigureError(f"no {check} slack line")
         if not abs(found[check]) < UNTIMED_NS:
@@ -84,8 +84,15 @@ def size(run):
 
 
 def main(argv):
+    floor = None
+    if "--floor" in argv:
+        at = argv.index("--floor")
+        floor = argv[at + 1] if at + 1 < len(argv) else None
+        argv = argv[:at] + argv[at + 2:]
+        if floor is None:
+            argv = []
     if len(argv) < 2:
-        print("usage: figures.py RUN_DIR CORNER...", file=sys.stderr)
+        print("usage: figures.py RUN_DIR CORNER... [--floor CORNER]", file=sys.stderr)
         return 2
     run = Path(argv[0])
     failed = False
@@ -108,6 +115,15 @@ def main(argv):
 
     emit("setup_slack", lambda: worst("setup"), lambda value: f"{value:.3f}")
     emit("hold_slack", lambda: worst("hold"), lambda value: f"{value:.3f}")
+    # The low-voltage floor is timed after the flow, for the compare of dout alone.
+    if floor is not None:
+        def floor_slack(check):
+            return parse_slack(read_text(run / f"slack_{floor}.log"), (check,))[check]
+
+        emit(f"dout_setup_slack_{floor}", lambda: floor_slack("dout_setup"), lambda value: f"{value:.3f}")
+        emit(f"dout_hold_slack_{floor}", lambda: floor_slack("dout_hold"), lambda value: f"{value:.3f}")
+        emit(f"setup_slack_{floor}", lambda: floor_slack("setup"), lambda value: f"{value:.3f}")
+
     emit("area_um2", lambda: size(run)[0], lambda value: f"{value:.1f}")
     emit("cells", lambda: size(run)[1], str)
     return 1 if failed else 0

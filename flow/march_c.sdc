@@ -17,8 +17,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # MACRO READ DATA
-set_input_delay -clock clk -max 4.0 [get_ports {dout[*]}]
-set_input_delay -clock clk -min 0.0 [get_ports {dout[*]}]
+# dout is compared at the rising edge after its read's own. It is valid 8 ns after the edge at
+# the low-voltage floor, and holds until the next read's access, at least 0.9 ns after the edge.
+set_input_delay -clock clk -max 8.0 [get_ports {dout[*]}]
+set_input_delay -clock clk -min 0.9 [get_ports {dout[*]}]
 
 # rst comes from a rising-edge register on clk, so it gets a quarter cycle of outside delay.
 set_input_delay -clock clk -max 5.0 [get_ports rst]
@@ -30,8 +32,8 @@ set_output_delay -clock clk -max 2.0 $macro_inputs
 set_output_delay -clock clk -min -1.0 $macro_inputs
 
 # TESTER OUTPUTS
-# The tester samples fail_map, done and pass on the falling edge a cycle after they change,
+# The tester samples fail_map, column_map, done and pass at the rising edge after they change,
 # and half of that cycle is left to the board.
-set tester_outputs [get_ports {fail_map[*] done pass}]
-set_output_delay -clock clk -clock_fall -max 10.0 $tester_outputs
-set_output_delay -clock clk -clock_fall -min 0.0 $tester_outputs
+set tester_outputs [get_ports {fail_map[*] column_map[*] done pass}]
+set_output_delay -clock clk -max 10.0 $tester_outputs
+set_output_delay -clock clk -min 0.0 $tester_outputs

@@ -34,5 +34,12 @@ for corner in $corners; do
     || { tail -20 "$run/slack_$corner.log" >&2; exit 1; }
 done
 
+# LOW-VOLTAGE FLOOR
+lib=$("${orfs[@]}" -s print-MARCH_LOW_VOLTAGE_LIB | sed -n 's/^MARCH_LOW_VOLTAGE_LIB: //p')
+[ -f "$lib" ]
+MARCH_LIB=$lib MARCH_RESULTS=$results MARCH_SDC=$flow/march_c.sdc MARCH_REPORT=$run/timing_low_voltage.rpt \
+  openroad -exit -no_init -threads 1 "$flow/slack.tcl" > "$run/slack_low_voltage.log" 2>&1 \
+  || { tail -20 "$run/slack_low_voltage.log" >&2; exit 1; }
+
 # FIGURES
-python3 "$flow/figures.py" "$run" $corners
+python3 "$flow/figures.py" "$run" $corners --floor low_voltage

@@ -18,3 +18,12 @@ check_setup -verbose >> $report
 
 puts "march_slack setup [sta::worst_slack_cmd max]"
 puts "march_slack hold [sta::worst_slack_cmd min]"
+
+# READ DATA COMPARE
+foreach {check delay} {dout_setup max dout_hold min} {
+  set paths [find_timing_paths -from [get_ports {dout[*]}] -path_delay $delay -group_path_count 1]
+  if {[llength $paths] == 0} {
+    error "no $delay path from dout"
+  }
+  puts "march_slack $check [[lindex $paths 0] slack]"
+}

@@ -13,13 +13,14 @@ module reset_tb;
   logic [15:0] din;
   logic [15:0] dout;
   logic [15:0] fail_map;
+  logic [15:0] column_map;
   logic        done;
   logic        pass;
 
   always #10 clk = ~clk;
 
   march_c controller (
-    .clk, .rst, .dout, .addr, .we, .din, .fail_map, .done, .pass
+    .clk, .rst, .dout, .addr, .we, .din, .fail_map, .column_map, .done, .pass
   );
 
   // dout comes from the real-number model, so reads return what the controller wrote.
@@ -31,7 +32,7 @@ module reset_tb;
   integer edges = 0;
   integer power_up_unknown = 0;
 
-  function automatic int count_unknown(input logic [38:0] outputs);
+  function automatic int count_unknown(input logic [54:0] outputs);
     int count = 0;
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
@@ -41,10 +42,10 @@ module reset_tb;
 
   task automatic sample;
     int count;
-    count = count_unknown({addr, we, din, fail_map, done, pass});
+    count = count_unknown({addr, we, din, fail_map, column_map, done, pass});
     if (count != 0)
-      $display("unknown outputs at %0t: %0d bits, addr %b we %b din %b fail_map %b done %b pass %b",
-               $time, count, addr, we, din, fail_map, done, pass);
+      $display("unknown outputs at %0t: %0d bits, addr %b we %b din %b fail_map %b column_map %b done %b pass %b",
+               $time, count, addr, we, din, fail_map, column_map, done, pass);
     unknown_outputs = unknown_outputs + count;
     edges = edges + 1;
   endtask
@@ -52,8 +53,8 @@ module reset_tb;
   initial begin
     // POWER-UP
     #5;
-    power_up_unknown = count_unknown({addr, we, din, fail_map, done, pass});
-    $display("power-up: %0d of 39 output bits unknown before reset", power_up_unknown);
+    power_up_unknown = count_unknown({addr, we, din, fail_map, column_map, done, pass});
+    $display("power-up: %0d of 55 output bits unknown before reset", power_up_unknown);
 
     // RESET AND CHECKS
     rst = 1'b1;

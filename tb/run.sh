@@ -2,6 +2,24 @@
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+usage="usage: tb/run.sh [--gates] [--figure] march|reset|timing [+plusarg ...]"
+
+# OPTIONS
+# --gates runs the controller as the flow's Yosys synthesis builds it, with the kit's cell models.
+# --figure exits 0 once the simulation has run to its end and printed its figure, whatever the
+# figure is, so that signoff judges the figure in its row and reads a crash only as a crash.
+# Without it the script exits 1 when the figure is not 0.
+gates=
+figure_only=
+while [ $# -gt 0 ]; do
+  case $1 in
+    --gates)  gates=1 ;;
+    --figure) figure_only=1 ;;
+    -*)       echo "$usage" >&2; exit 2 ;;
+    *)        break ;;
+  esac
+  shift
+done
 bench=${1:-}
 [ $# -gt 0 ] && shift
 
@@ -10,10 +28,14 @@ case $bench in
   reset)  figure=unknown_outputs ;;
   timing) figure=failures ;;
   *)
-    echo "usage: tb/run.sh march|reset|timing [+plusarg ...]" >&2
+    echo "$usage" >&2
     exit 2
     ;;
 esac
+if [ -n "$gates" ] && [ "$bench" = timing ]; then
+  echo "run.sh: the timing bench has no controller to synthesise" >&2
+  exit 2
+fi
 
 # MODEL FIGURES AT TT
 # Split, latch split and access are the read-access model's at tt, 1.8 V, 27 C, as make shmoo
@@ -108,10 +130,41 @@ fi
 mkdir -p "$folder" || exit 1
 log=$folder/$bench.log
 
+# SYNTHESIS
+# The flow's own synthesis step, in this run's folder, because benches share no results.
+controller="$root/rtl/march_c.sv"
+defines=
+if [ -n "$gates" ]; then
+  cells=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+  for file in "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "${FLOW_HOME:-}/Makefile"; do
+    if [ ! -r "$file" ]; then
+      echo "run.sh: $file not found" >&2
+      exit 1
+    fi
+  done
+  rm -rf "$folder/orfs"
+  if ! OMP_NUM_THREADS=1 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
+      WORK_HOME="$folder/orfs" NUM_CORES=2 synth >"$folder/synth.log" 2>&1; then
+    tail -20 "$folder/synth.log" >&2
+    echo "run.sh: synthesis of the controller failed" >&2
+    exit 1
+  fi
+  netlist=$folder/orfs/results/sky130hd/march_c/base/1_2_yosys.v
+  instances=$(grep -c '^ *sky130_fd_sc_hd__[a-z0-9_]* ' "$netlist" 2>/dev/null)
+  if [ -z "$instances" ] || [ "$instances" -eq 0 ]; then
+    echo "run.sh: no cells in $netlist" >&2
+    exit 1
+  fi
+  echo "netlist: $netlist, $instances cells"
+  controller="$cells/primitives.v $cells/sky130_fd_sc_hd.v $netlist"
+  defines="-DGATE_NETLIST -DFUNCTIONAL -DUNIT_DELAY=#1"
+fi
+
 # COMPILE
 # The model comes first, so that march_c, which has no timescale of its own, takes its 1 ns.
-if ! iverilog -g2012 -Wall -Wno-timescale -I "$root/tb" -s "${bench}_tb" -o "$folder/$bench.vvp" \
-    "$root/rtl/zamline_model.sv" "$root/rtl/march_c.sv" "$root/tb/${bench}_tb.sv" \
+# The cell models give each flip-flop 1 ns from clock to Q and no delay elsewhere.
+if ! iverilog -g2012 -Wall -Wno-timescale $defines -I "$root/tb" -s "${bench}_tb" -o "$folder/$bench.vvp" \
+    "$root/rtl/zamline_model.sv" $controller "$root/tb/${bench}_tb.sv" \
     >"$folder/$bench.compile.log" 2>&1; then
   cat "$folder/$bench.compile.log" >&2
   echo "run.sh: compilation of $bench failed" >&2
@@ -137,5 +190,12 @@ if ! grep -q '\$finish called' "$log"; then
 fi
 if [ "$(grep -c "^$figure = [0-9][0-9]*\$" "$log")" -ne 1 ]; then
   echo "run.sh: $bench printed no single '$figure = N' line" >&2
+  exit 1
+fi
+
+# VERDICT
+count=$(sed -n "s/^$figure = \([0-9][0-9]*\)\$/\1/p" "$log")
+if [ -z "$figure_only" ] && [ "$count" -ne 0 ]; then
+  echo "run.sh: $bench reports $figure = $count" >&2
   exit 1
 fi

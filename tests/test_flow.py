@@ -116,3 +116,40 @@ def test_empty_run_folder(tmp_path):
     code, lines = run_figures(tmp_path)
     assert code != 0
     assert lines == {}
+
+
+# LOW-VOLTAGE FLOOR
+FLOOR_LOG = ("march_slack setup -5.283e-9\nmarch_slack hold 6.61e-10\n"
+             "march_slack dout_setup 1.449e-9\nmarch_slack dout_hold 6.61e-10\n")
+
+
+def test_floor_figures(run):
+    (run / "slack_low_voltage.log").write_text(FLOOR_LOG)
+    code, lines = run_figures(run, ("slow", "fast", "--floor", "low_voltage"))
+    assert code == 0
+    assert lines["dout_setup_slack_low_voltage"] == "1.449"
+    assert lines["dout_hold_slack_low_voltage"] == "0.661"
+    assert lines["setup_slack_low_voltage"] == "-5.283"
+    assert lines["setup_slack"] == "2.663"
+
+
+def test_missing_floor_log(run):
+    code, lines = run_figures(run, ("slow", "fast", "--floor", "low_voltage"))
+    assert code != 0
+    assert not any(name.endswith("_low_voltage") for name in lines)
+    assert lines["setup_slack"] == "2.663"
+
+
+def test_floor_log_without_dout_paths(run):
+    (run / "slack_low_voltage.log").write_text("march_slack setup 1e-9\nmarch_slack hold 1e-10\n")
+    code, lines = run_figures(run, ("slow", "fast", "--floor", "low_voltage"))
+    assert code != 0
+    assert "dout_setup_slack_low_voltage" not in lines
+    assert "dout_hold_slack_low_voltage" not in lines
+    assert lines["setup_slack_low_voltage"] == "1.000"
+
+
+def test_floor_needs_a_corner():
+    code, lines = run_figures(CASE, ("slow", "fast", "--floor"))
+    assert code == 2
+    assert lines == {}

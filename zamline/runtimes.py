@@ -1,20 +1,41 @@
-"""Wall time of each simulation in a sign-off folder, from its deck and log times.
+"""Time of each ngspice run in a sign-off folder, from its own log.
 
     python3 -m zamline.runtimes build/signoff/zamline [--over 60]
 """
 
+import subprocess
 import sys
 from pathlib import Path
 
 
+class RuntimeRecordError(RuntimeError):
+    pass
+
+
+def is_ngspice_log(path):
+    with path.open(errors="replace") as handle:
+        return any(line.startswith("Circuit: ") for line in handle)
+
+
+def seconds_of(folder_or_log):
+    """Seconds from the log's creation, when ngspice started writing it, to its last write.
+
+    A deck is written while it waits for a core, so its own time would count the wait too.
+    """
+    path = Path(folder_or_log)
+    log = path / "run.log" if path.is_dir() else path
+    done = subprocess.run(["stat", "-c", "%W %.9Y", str(log)], capture_output=True, text=True)
+    fields = done.stdout.split()
+    if done.returncode != 0 or len(fields) != 2 or fields[0] in ("0", "-"):
+        raise RuntimeRecordError(f"no creation time for {log}: {done.stderr.strip() or done.stdout.strip()}")
+    return float(fields[1]) - int(fields[0])
+
+
 def runtimes(folder):
-    """(run folder relative to folder, seconds) for every deck that has a log."""
-    times = []
-    for deck in sorted(Path(folder).rglob("run.sp")):
-        log = deck.with_name("run.log")
-        if log.exists():
-            times.append((str(deck.parent.relative_to(folder)), log.stat().st_mtime - deck.stat().st_mtime))
-    return times
+    """(log relative to folder, seconds) for every ngspice log under folder."""
+    folder = Path(folder)
+    return [(str(log.relative_to(folder)), seconds_of(log))
+            for log in sorted(folder.rglob("*.log")) if is_ngspice_log(log)]
 
 
 def main(argv):
@@ -29,6 +50,7 @@ def main(argv):
         print(f"{seconds:8.0f} s  {name}")
     if len(long_runs) < len(times):
         print(f"{len(times) - len(long_runs)} shorter runs, {sum(s for _, s in times) - sum(s for _, s in long_runs):.0f} s in all")
+    print(f"{len(times)} ngspice runs, {sum(s for _, s in times) / 60:.1f} core-minutes")
 
 
 if __name__ == "__main__":

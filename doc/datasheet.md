@@ -27,7 +27,7 @@ clk_d is clk delayed by four inverters, each strong for the rising edge and weak
 
 On a write, wen rises with the word line and the write drivers pull one bit line of every column to ground for the rest of the high phase. On a read, sae rises after a four-stage chain from clk_d, gated by the latched read. The isolation PMOS cut the bit lines off as sae rises, the latch resolves, and the output latch takes the result while sae is high. The falling clk edge drops the word line, wen and sae together.
 
-The read word line is cut from the second stage of the same chain (wl_cut_n), so at ss it falls about as sae rises, and the split is then held on the bit lines. At tt the low bit line stops near 1.2 V instead of at ground. Each sense amplifier also has a write cut-off PMOS in series with each isolation PMOS, on the column's write port. The control drives it with write_cut, the latched write enable gated by pre_b, so it is high from the end of precharge to the falling edge on writes only. The write drivers then never discharge s and sb, which carry about as much capacitance as a bit line, and s and sb are restored with the bit lines before every access.
+The read word line is cut from the second stage of the same chain (wl_cut_n), so at ss it falls about as sae rises, and the split is then held on the bit lines. At tt the low bit line stops at 1.11 to 1.13 V instead of at ground (`signoff sim signoff/zamline.toml read --corner tt`, gear at 20 ps). Each sense amplifier also has a write cut-off PMOS in series with each isolation PMOS, on the column's write port. The control drives it with write_cut, the latched write enable gated by pre_b, so it is high from the end of precharge to the falling edge on writes only. The write drivers then never discharge s and sb, which carry about as much capacitance as a bit line, and s and sb are restored with the bit lines before every access.
 
 ![Read waveforms](read.png)
 
@@ -128,7 +128,7 @@ The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words hol
 | 16 columns | 128.4 |
 | total | 245.6 |
 
-The total meets the 250 uW row, and misses the plan's 225 uW budget by about 21 uW. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.2 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
+The total meets the 250 uW row, and misses the plan's 225 uW budget by about 21 uW. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.1 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
 
 ## Mismatch
 
@@ -160,52 +160,84 @@ The cell and bit-line blocks run for a 1 (read on blb) and a 0 (read on bl), and
 
 ## Self-test
 
-The March C- controller (`rtl/march_c.sv`) runs the six elements over the 16 words with solid 0 and 1 data, and flags a failing word in its fail map.
+The March C- controller (`rtl/march_c.sv`) runs the six elements over the 16 words and flags every failing word in a word map and every failing dout bit in a column map. Each element writes and expects its March C- value XOR addr[0], so neighbouring words hold inverse data. With solid data a read that leaves dout at the previous read's value would pass at 14 of the 16 addresses, while March C- keeps its fault coverage under any fixed background.
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | input | the macro's clk, and its only clock |
-| rst | input | synchronous, active high |
+| rst | input | synchronous, active high, taken at both edges |
 | dout[15:0] | input | the macro's read data |
-| addr[3:0], we, din[15:0] | output | to the macro |
-| fail_map[15:0] | output | bit w set when a read of word w returned wrong data or X |
-| done | output | set after the last read has been compared |
-| pass | output | done with an empty fail map |
+| addr[3:0], we, din[15:0] | output | to the macro, launched at the falling edge |
+| fail_map[15:0] | output | bit w set when a read of word w returned a wrong bit |
+| column_map[15:0] | output | bit b set when any read returned a wrong dout[b] |
+| done | output | set at the rising edge that compares the last read |
+| pass | output | done with both maps empty, low whenever done is low |
 
-The sequence is up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0 and r0, 160 operations, and done rises 161 cycles after reset. Every register is on the falling edge, so addr, we and din change 10 ns away from the macro's rising edge, and dout is compared at the falling edge after its read, 6 ns after the 4 ns access limit.
+The sequence is up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0 and r0, 160 operations. addr, we and din change at the falling edge, 10 ns away from the rising edge at which the macro samples them. dout is compared at the rising edge after its read's own, because the read access may take up to 8 ns at the low-voltage floor, and dout holds until the next read's access. The self-test therefore does not screen the 4 ns read access. A macro whose read data settles anywhere before the next rising edge passes it, and the read_access row holds the access instead.
+
+done rises in the 161st cycle after reset release. From then on the controller issues no write, and done, pass and both maps hold until the next reset. A reset of one cycle in the middle of a run drops any compare in flight and starts the sequence again from its first operation.
+
+In simulation the compare counts X or Z on dout as a mismatch. Synthesis builds the RTL's !== as !=, so the synthesised controller passes X on to the maps instead. X detection is a simulation aid and means nothing in silicon.
 
 The real-number model of the macro (`rtl/zamline_model.sv`) carries each column's bit-line voltages in millivolts, the latch split that s and sb pass to the sense latch, a sense offset of alternating sign by column, and the read access delay. A column reads the sign of its bit-line difference, scaled to the latch split, plus its offset. The split, latch split and access are the read-access model's at tt, 1.8 V, 27 C (318 mV, 102 mV and 1.237 ns in `tb/model_figures.csv`, which `make shmoo` writes and CI does not rebuild), and the offset is six times the sense bench's 11.0 mV sigma (66 mV). The model reports every setup (2 ns) and hold (1 ns) violation of addr, we and din, and puts X into the word or onto dout of a violated access.
 
-The March bench runs the controller against the model in 13 cases, each from reset, and checks the whole fail map of each. It also checks addr, we and din every cycle against its own 160-operation March C- sequence, and that done rises on the 161st falling edge.
+The March bench (`tb/march_tb.sv`) runs the controller against the model in 40 runs, each from reset, and checks both maps of each. In every run it also checks:
 
-| Case | Fail map |
-|---|---|
-| clean array | 0000 |
-| stuck-at-0 cell, word 5 | 0020 |
-| stuck-at-1 cell, word 11 | 0800 |
-| coupling, a rise in word 3 forces 0 into word 9 | 0200 |
-| coupling, a rise in word 12 forces 1 into word 4 | 0010 |
-| address 6 also selects word 10 | 0440 |
-| address 13 selects word 2 | 2004 |
-| one flipped cell read in each of the five read elements | 418a |
-| one cell forced to X, word 12 | 1000 |
-| clean, stuck-at-0 and stuck-at-1 at the split row's 100 mV floor | ffff |
-| latch split below the offset | ffff |
+- addr, we and din every cycle against its own 160-operation sequence,
+- done in cycle 161, and pass low at every edge while done is low,
+- done, pass and both maps holding and we staying low for 32 cycles after done (320 in the clean run, so that a controller that starts over is seen),
+- no setup or hold report from the model, and X on dout only where the case expects it.
+
+| Case | Word map | Column map |
+|---|---|---|
+| clean array | 0000 | 0000 |
+| stuck-at-0 cell, word 5, column 3 | 0020 | 0008 |
+| stuck-at-1 cell, word 11, column 14 | 0800 | 4000 |
+| coupling, a rise in word 3 forces 0 into word 9 | 0200 | 1000 |
+| coupling, a rise in word 12 forces 1 into word 4 | 0010 | 0080 |
+| address 6 also selects word 10 | 0440 | ffff |
+| address 13 selects word 2 | 2004 | ffff |
+| one flipped cell read in each of the five read elements | 418a | 8a14 |
+| a read of address 7 that never fires | 0080 | ffff |
+| one cell forced to X, word 12, column 6 | 1000 | 0040 |
+| dout[b] stuck between macro and controller, one run for each of the 16 bits | ffff | bit b only |
+| reset after the read and after the write of word 7, in every element (10 runs) | 0000 | 0000 |
+| clean, stuck-at-0 and stuck-at-1 at the split row's 100 mV floor | ffff | ffff |
+| latch split below the offset | ffff | ffff |
+
+In the reset runs the bench asserts rst for one cycle and drives dout with 5a5a from then until the third cycle after release. No read expects a word of mixed bits, so a compare left pending across the reset flags a word. A stuck dout bit fails every word, as a latch split below the offset does, and only the column map tells the two apart.
 
 At the 100 mV floor the latch sees 32 mV, under the 66 mV offset, so every word is expected to fail there. The macro itself keeps at least 88 mV at the latch (fs), which the latch_split row holds at 66 mV. The timing bench checks the setup and hold reports at 2.1 and 1.9 ns before and 0.9 and 1.1 ns after the edge, and that dout changes at the access delay. The reset test checks every output bit for X or Z after reset.
 
-The controller was placed and routed by the stock OpenROAD flow on sky130hd at 50 MHz (`flow/run.sh`), with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty and a 5% derate. addr, we and din are constrained to the macro's 2 ns setup and 1 ns hold, and dout arrives 4 ns after the edge.
+`tb/run.sh` exits 1 when a bench reports failures. The sign-off configuration calls it with `--figure`, which exits 0 once the simulation has run and printed its figure, so that the row judges the figure and a planted fault fails the row rather than the run.
+
+With `--gates` the script first runs the flow's own synthesis step (Yosys with `flow/config.mk`) in its run folder, then simulates the netlist with the kit's sky130_fd_sc_hd cell models in Icarus, which give each flip-flop 1 ns from clock to Q. The March and reset benches run that way as march_gates and reset_gates. Every case holds on the netlist except the unknown cell, whose maps read X000 and 00X0 with pass at X, because the netlist compares with a plain XOR. That case stays in the bench as a listed miss. Its three lines print as MISS and count as misses, not failures, and the bench still fails if the case passes or differs from its expected maps in a known bit.
+
+| Bench | Run | Figure |
+|---|---|---|
+| March, RTL | `signoff sim signoff/zamline.toml march` | 0 failures, 0 misses |
+| reset, RTL | `signoff sim signoff/zamline.toml reset` | 0 unknown outputs |
+| March, synthesised netlist | `signoff sim signoff/zamline.toml march_gates` | 0 failures, 3 misses (unknown cell) |
+| reset, synthesised netlist | `signoff sim signoff/zamline.toml reset_gates` | 0 unknown outputs |
+| March, element 3 reading the wrong polarity (planted, `tests/faults/march_polarity.patch`) | `signoff sim signoff/zamline.toml march` on a patched copy | 64 failures |
+| March, reset leaving a compare pending (planted, `tests/faults/march_reset_pending.patch`) | `signoff sim signoff/zamline.toml march` on a patched copy | 15 failures |
+
+The controller was placed and routed by the stock OpenROAD flow on sky130hd at 50 MHz (`flow/run.sh`), with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty and a 5% derate. addr, we and din are constrained to the macro's 2 ns setup and 1 ns hold. dout arrives 8 ns after the rising edge and holds until 0.9 ns after the next one, and the maps, done and pass leave half a cycle to the tester. After routing, the controller is also timed at the kit's lowest logic Liberty (ss, 1.28 V, -40 C), which the flow neither places nor repairs for. The figures are from `signoff sim signoff/zamline.toml flow` on this tree.
 
 | Figure | Value |
 |---|---|
-| cells, without tap cells | 274 |
-| core area | 4848 um2 (die 5460 um2, cells 2305 um2) |
-| worst setup slack | 2.663 ns (slow, dout to the fail map) |
-| worst hold slack | 0.212 ns (fast) |
-| setup and hold slack at the macro's inputs | 5.39 and 10.5 ns (slow), 7.02 and 9.50 ns (fast) |
+| cells, without tap cells | 362 |
+| core area | 7253 um2 (die 7836 um2, cells 3298 um2) |
+| worst setup slack | 1.845 ns (slow, rst to the launch registers) |
+| worst hold slack | 0.211 ns (fast, into done) |
+| setup slack from dout to the maps | 8.980 ns (slow), 11.194 ns (fast), 1.449 ns (1.28 V) |
+| hold slack from dout | 0.779 ns (slow), 0.794 ns (fast), 0.661 ns (1.28 V) |
+| setup and hold slack at the macro's inputs | 5.02 and 10.6 ns (slow), 6.93 and 9.53 ns (fast) |
 | routing and DRC violations | 0 |
 
-![Routed March C- controller](march_layout.png)
+![Routed March C- controller, sky130hd](march_layout.png)
+
+At 1.28 V the compare of dout closes, but the controller as a whole does not. The worst setup slack there is -5.283 ns, from rst through the delay cell that the flow adds to meet hold at the compare registers, and din has -0.37 ns. The controller is timed for low-voltage operation only once the flow repairs at that Liberty.
 
 ## Blocks
 

@@ -83,3 +83,6 @@ The model then took C_bl from the falling bit line between 0.1 and 0.3 V below v
 
 ## March controller blind to an unknown dout
 The first controller compared dout with `!=`, which gives X when dout holds X, and the `if` took that as a pass. With the real-number model's sense offset set to zero, so that every read of a balanced column gives X, the controller ended with pass high and an empty fail map after 80 unknown reads (the March bench with `+offset_mv=0`, run on the first controller). The compare is now `!==`, so an unknown read is flagged at its address. Synthesis treats both alike.
+
+## Transient figures taken at the default step control
+Every transient bench ran at ngspice's defaults (trap, reltol 1e-3, largest step equal to the 100 ps print step), and the note on the read bench's run time above compared two such runs with each other. Against gear at a 20 ps step with reltol 1e-4, the read bench's split was 11% low at ss (320 against 360 mV) and its latch split 27% high at fs (87.7 against 69.2 mV), so the latch_split row's margin was 2 to 6 mV, not 22. The latch margin was 43 ps low at ss. The cause is trap's local truncation control on the fast sae, word-line and latch edges with steps as large as the print step. A coarser step, or gear at 50 ps, errs the other way. We now run `make convergence`, which runs each transient bench at ss and fs under five to seven settings and keeps the cheapest whose figures agree within 2% of the tightest. Each deck states its setting, and the latch_margin row moved from the function bench, which stays at the defaults because it only counts bit errors, to the converged timing bench.
