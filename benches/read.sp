@@ -11,9 +11,12 @@
 * Gear at a 20 ps step agrees with the tightest setting within 2% at ss and fs. Trap at the print
 * step read the split 11% low at ss and the latch split 27% high at fs.
 .options method=gear
-.tran 100p 90n 0 20p
+.tran 100p 80n 0 20p
+.save v(clk) v(dout15) v(xdut.xcore.wl15_15) v(xdut.xcore.sae)
++ v(xdut.xcore.xcol15.bl) v(xdut.xcore.xcol15.blb) v(xdut.xcore.xcol15.s) v(xdut.xcore.xcol15.sb)
 
 * CYCLES: write word 15, read it (1 on column 15), write its inverse, read it (0)
+* The run ends at the last falling edge, 6 ns after the 4 ns read access limit.
 * The isolation PMOS turn off early in the sae edge, so the split is taken at sae 10%.
 .meas tran tclk1 when v(clk)='vdd/2' rise=2
 .meas tran tclk2 when v(clk)='vdd/2' rise=4

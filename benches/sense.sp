@@ -20,6 +20,11 @@ xsa bl blb sae 0 s sb vdd 0 sense_amp
 xol s sb sae dout vdd 0 out_latch
 cdout dout 0 10f
 
+* Trap at a 20 ps print step agrees with the tightest setting at ss, fs and sf, where gear at
+* 20 ps moved one sample's offset by 8 mV at fs. Trap at 50 ps failed at sf, -40 C, where the
+* latch then decided wrong splits of about 20 mV.
+.options method=trap reltol=1e-3
+
 .control
 * STEPPED SPLIT
 * Step k holds v(bl) - v(blb) at an odd number of millivolts, from 65 mV inward with the sign
@@ -63,11 +68,11 @@ alter @vblb[pwl] = blbpoints
 let stop = steps*period
 
 * RUN
-* The largest step is the 50 ps print step, which gave the same offsets as 10 ps in a third of the
-* time; at 100 ps the latch decided wrong 65 mV splits. With trap at 20 ps, ngspice stopped past
-* 130 ns on a timestep of one rounding unit at a source breakpoint (timestep too small).
+* No maximum step is given, so it is the print step. With a 20 ps maximum step under a 10 ps print
+* step, an earlier staircase stopped past 130 ns on a timestep of one rounding unit at a source
+* breakpoint (timestep too small); the edges still get breakpoints.
 save v(bl) v(blb) v(sae) v(s) v(sb) v(dout)
-tran 50p $&stop
+tran 20p $&stop
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v(bl) v(blb) v(sae) v(s) v(sb) v(dout)

@@ -76,7 +76,7 @@ def test_agreement_is_two_percent_either_way():
 def results(values, seconds_by_setting):
     out = {}
     for name, figure in values.items():
-        for corner in convergence.CORNERS:
+        for corner in convergence.corners_of("read"):
             out["read", name, corner] = ({"split": figure[corner]}, seconds_by_setting[name], "")
     return out
 
@@ -94,7 +94,7 @@ def test_cheapest_agreeing_setting_is_chosen(one_figure):
     values = {"default": {"ss": 300, "fs": 242}, "reltol": {"ss": 359, "fs": 222},
               "gear50": {"ss": 356, "fs": 226}, "gear": {"ss": 361, "fs": 225}, "both": {"ss": 360, "fs": 225}}
     cost = {"default": 50, "reltol": 70, "gear50": 80, "gear": 140, "both": 170}
-    text, choices = report(["read"], {"read": ("trap", "1e-3", None)}, results(values, cost))
+    text, choices = report(["read"], {"read": ["default"]}, results(values, cost))
     assert choices == {"read": "reltol"}
     assert "The deck's setting is not the one chosen." in text
 
@@ -103,7 +103,7 @@ def test_one_corner_off_rules_a_setting_out(one_figure):
     values = {"default": {"ss": 360, "fs": 242}, "reltol": {"ss": 360, "fs": 218},
               "gear50": {"ss": 356, "fs": 226}, "gear": {"ss": 361, "fs": 225}, "both": {"ss": 360, "fs": 225}}
     cost = {"default": 50, "reltol": 70, "gear50": 80, "gear": 140, "both": 170}
-    _, choices = report(["read"], {"read": ("gear", "1e-3", "50p")}, results(values, cost))
+    _, choices = report(["read"], {"read": ["gear50"]}, results(values, cost))
     assert choices == {"read": "gear50"}
 
 
@@ -112,7 +112,7 @@ def test_missing_figure_never_agrees(one_figure):
     cost = {"default": 50, "reltol": 70, "gear50": 80, "gear": 140, "both": 170}
     runs = results(values, cost)
     runs["read", "default", "fs"] = ({}, 50, "")
-    _, choices = report(["read"], {"read": ("trap", "1e-3", None)}, runs)
+    _, choices = report(["read"], {"read": ["default"]}, runs)
     assert choices == {"read": "reltol"}
 
 
@@ -121,7 +121,7 @@ def test_no_agreement_is_reported(one_figure):
     cost = {name: 10 for name in NAMES}
     runs = results(values, cost)
     runs["read", "both", "ss"] = ({}, None, "1 runs: void")
-    text, choices = report(["read"], {"read": ("trap", "1e-3", None)}, runs)
+    text, choices = report(["read"], {"read": ["default"]}, runs)
     assert choices == {}
     assert "No setting agrees" in text
 
@@ -129,5 +129,5 @@ def test_no_agreement_is_reported(one_figure):
 def test_near_tie_goes_to_the_setting_listed_first(one_figure):
     values = {name: {"ss": 360, "fs": 225} for name in NAMES}
     cost = {"default": 11, "reltol": 70, "gear50": 10, "gear": 140, "both": 170}
-    _, choices = report(["read"], {"read": ("trap", "1e-3", None)}, results(values, cost))
+    _, choices = report(["read"], {"read": ["default"]}, results(values, cost))
     assert choices == {"read": "default"}

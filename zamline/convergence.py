@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/zamline.toml"
 BENCH_FOLDER = ROOT / "benches"
 OUT = ROOT / "build/convergence"
-CORNERS = {"ss": (1.62, -40), "fs": (1.62, 105)}
+CORNERS = {"ss": (1.62, -40), "fs": (1.62, 105), "sf": (1.62, -40)}
 TOLERANCE = 0.02
 
 # SETTINGS
@@ -48,8 +48,10 @@ BENCHES = {
     "macro": {"bit_errors": 0.0},
 }
 
-# A nominal amplifier has no offset to compare, so the sense bench runs four mismatch samples.
+# A nominal amplifier has no offset to compare, so the sense bench runs four mismatch samples. It
+# also runs at sf, cold, where its own row sits and the latch resolves slowest.
 SAMPLES = {"sense": 4}
+BENCH_CORNERS = {"sense": ["ss", "fs", "sf"]}
 
 # The function bench counts bit errors, so it runs at the default and tightest settings only. The
 # trap and gear settings at 50 ps were added for the read bench, which CI runs most often.
@@ -89,13 +91,6 @@ def seconds(value):
     if not match:
         raise ConvergenceError(f"cannot read the time {value}")
     return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, None: 1.0}[match[2]]
-
-
-def name_of(setting):
-    for name, candidate in SETTINGS.items():
-        if candidate == setting:
-            return name
-    return "other"
 
 
 def inlined(text, folder):
@@ -139,7 +134,12 @@ def write_config(benches):
     states = {}
     for bench in benches:
         text = decks[bench].read_text()
-        states[bench] = deck_setting(inlined(text, decks[bench].parent))
+
+        # A setting whose step exceeds the deck's print step runs at the print step, so several
+        # names can stand for what the deck states.
+        own = deck_setting(inlined(text, decks[bench].parent))
+        states[bench] = [name for name in settings_of(bench)
+                         if deck_setting(variant(text, SETTINGS[name], decks[bench].parent)) == own]
         for name in settings_of(bench):
             deck = folder / f"{bench}_{name}.sp"
             deck.write_text(variant(text, SETTINGS[name], decks[bench].parent))
@@ -150,6 +150,10 @@ def write_config(benches):
     path = OUT / "convergence.toml"
     path.write_text("\n".join(lines) + "\n")
     return path, states
+
+
+def corners_of(bench):
+    return BENCH_CORNERS.get(bench, ["ss", "fs"])
 
 
 def settings_of(bench):
@@ -206,7 +210,7 @@ def report(benches, states, results):
            "Each transient bench was run through `signoff sim` of the sign-off configuration at ss (1.62 V, -40 C) "
            "and fs (1.62 V, 105 C), on the netlists that it gives (the extracted column and bitcell), with KLU, "
            "under each step control below. A setting is kept when every figure agrees with the tightest setting "
-           f"({TIGHTEST}) within {TOLERANCE:.0%} or the bench's resolution at both corners, and the cheapest such "
+           f"({TIGHTEST}) within {TOLERANCE:.0%} or the bench's resolution at every corner, and the cheapest such "
            "setting is written in the deck (a setting listed earlier wins a near tie). The sense bench runs four "
            "mismatch samples, since a nominal amplifier has no offset, and its stepped split resolves 2 mV. "
            "Seconds are ngspice's own, from each run's log, summed over the samples. "
@@ -223,7 +227,7 @@ def report(benches, states, results):
         passing, cost = [], {}
         for name in settings_of(bench):
             ok, total = True, 0.0
-            for corner in CORNERS:
+            for corner in corners_of(bench):
                 values, seconds, failure = results[bench, name, corner]
                 reference = results[bench, TIGHTEST, corner][0]
                 cells, verdict = [], failure
@@ -245,15 +249,15 @@ def report(benches, states, results):
             cost[name] = total
             if ok:
                 passing.append(name)
-        state = name_of(states[bench])
+        state = " or ".join(states[bench]) or "a setting outside the table"
         if passing:
             cheapest = min(cost[name] for name in passing)
             choices[bench] = next(name for name in passing if near(cost[name], cheapest))
             note = f"Cheapest agreeing setting: {choices[bench]}. The deck states {state}."
-            if state != choices[bench]:
+            if choices[bench] not in states[bench]:
                 note += " The deck's setting is not the one chosen."
         else:
-            note = f"No setting agrees with {TIGHTEST} at both corners. The deck states {state}."
+            note = f"No setting agrees with {TIGHTEST} at every corner. The deck states {state}."
         out += ["", note, ""]
     return "\n".join(out), choices
 
@@ -266,7 +270,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     benches = args.bench or list(BENCHES)
     config, states = write_config(benches)
-    jobs = [(bench, name, corner) for bench in benches for name in settings_of(bench) for corner in CORNERS]
+    jobs = [(bench, name, corner) for bench in benches for name in settings_of(bench) for corner in corners_of(bench)]
 
     # Longest first, so the whole-macro runs of the function bench start at once.
     order = sorted(jobs, key=lambda job: (job[0] != "macro", job[1] != TIGHTEST))

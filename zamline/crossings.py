@@ -16,6 +16,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .window import figures_of
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/zamline.toml"
 OUT = ROOT / "build/crossings"
@@ -23,9 +25,13 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = [1.62, 1.8, 1.98]
 TEMPERATURES = [-40, 27, 105]
 READ_ROWS = ["split", "read_access", "wl_delay"]
+TIMING_ROWS = ["setup_hold", "latch_margin"]
+ROW_FIGURES = {"setup_hold": "bit_errors", "latch_margin": "latch_margin"}
 
-# Slow and cold, slow and hot, fast and cold at high supply, fast and hot at low supply.
-TIMING_POINTS = [("ss", 1.62, -40), ("ss", 1.62, 105), ("ff", 1.98, -40), ("ff", 1.62, 105)]
+# Slow and cold, slow and hot, fast and cold at high supply, fast and hot at low supply, and the
+# sign-off corners that CI leaves out of the timing bench's rows.
+TIMING_POINTS = [("ss", 1.62, -40), ("ss", 1.62, 105), ("ff", 1.98, -40), ("ff", 1.62, 105),
+                 ("tt", 1.8, 27), ("sf", 1.62, -40), ("fs", 1.62, 105)]
 
 
 VERDICT = re.compile(r"^row (\w+), (met|missed)\b", re.MULTILINE)
@@ -55,6 +61,15 @@ def run(bench, process, vdd, temp, keep=False):
     with values.open() as handle:
         figures = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
     verdicts = dict(VERDICT.findall(result["stdout"]))
+
+    # A row that CI runs at fewer corners judges nothing elsewhere, so its figure is read from the log.
+    runs = [path.parent for path in (folder / "spec" / bench).rglob("run.log")]
+    if len(runs) == 1:
+        printed = figures_of(runs[0])
+        for row, name in ROW_FIGURES.items():
+            if row not in figures and name in printed:
+                figures[row] = printed[name]
+                verdicts.setdefault(row, "not judged")
     return figures, verdicts, "", seconds
 
 
@@ -65,8 +80,10 @@ def table(title, rows, results):
         cells = [f"{figures[row]:.4g}" if row in figures else "none" for row in rows]
         misses = [row for row in rows if verdicts.get(row) == "missed"]
         missing = [row for row in rows if row not in figures or row not in verdicts]
+        unjudged = [row for row in rows if verdicts.get(row) == "not judged"]
         verdict = failure or ("missed: " + ", ".join(misses) if misses else "") or (
-            "no figure: " + ", ".join(missing) if missing else "met")
+            "no figure: " + ", ".join(missing) if missing else "") or (
+            "met" + (", no row here: " + ", ".join(unjudged) if unjudged else ""))
         out.append(f"| {process} | {vdd} | {temp} | " + " | ".join(cells) + f" | {verdict} |")
     return out + [""]
 
@@ -87,14 +104,16 @@ def main(argv):
     hours = sum(result[-1] for result in results) / 3600
     out = ["# Crossings", "",
            "The read bench ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the",
-           "timing bench at the four points where setup or hold is most at risk. Every run is on the",
+           "timing bench at the four points where setup or hold is most at risk and at the sign-off corners",
+           "tt, sf and fs, where CI does not run its rows. Every run is on the",
            "extracted column and bitcell with the schematic decoder, control and logic leaves, as in CI.",
            "Each verdict is signoff's, against the specification's rows and the project's (wl_delay,",
-           "setup_hold).", "",
+           "setup_hold, latch_margin). Where no row applies, the figure is read from the run's log, and",
+           "'met' covers only the rows that signoff judged.", "",
            f"Made by `make crossings` (`python3 -m zamline.crossings --jobs {options.jobs}{' --keep' if options.keep else ''}`), "
            f"{len(jobs)} runs, {hours:.1f} core-hours.", ""]
     out += table("Read bench", READ_ROWS, reads)
-    out += table("Timing bench", ["setup_hold"], timings)
+    out += table("Timing bench", TIMING_ROWS, timings)
     print("\n".join(out))
 
 

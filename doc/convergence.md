@@ -1,6 +1,6 @@
 # Convergence of the transient benches
 
-Each transient bench was run through `signoff sim` of the sign-off configuration at ss (1.62 V, -40 C) and fs (1.62 V, 105 C), on the netlists that it gives (the extracted column and bitcell), with KLU, under each step control below. A setting is kept when every figure agrees with the tightest setting (both) within 2% or the bench's resolution at both corners, and the cheapest such setting is written in the deck (a setting listed earlier wins a near tie). The sense bench runs four mismatch samples, since a nominal amplifier has no offset, and its stepped split resolves 2 mV. Seconds are ngspice's own, from each run's log, summed over the samples. Written by `make convergence` (`zamline/convergence.py`).
+Each transient bench was run through `signoff sim` of the sign-off configuration at ss (1.62 V, -40 C) and fs (1.62 V, 105 C), on the netlists that it gives (the extracted column and bitcell), with KLU, under each step control below. A setting is kept when every figure agrees with the tightest setting (both) within 2% or the bench's resolution at every corner, and the cheapest such setting is written in the deck (a setting listed earlier wins a near tie). The sense bench runs four mismatch samples, since a nominal amplifier has no offset, and its stepped split resolves 2 mV. Seconds are ngspice's own, from each run's log, summed over the samples. Written by `make convergence` (`zamline/convergence.py`).
 
 | Setting | Method | reltol | Largest step |
 |---|---|---|---|
@@ -105,18 +105,23 @@ Cheapest agreeing setting: default. The deck states default.
 
 | Setting | Corner | offset_1 | offset_2 | offset_3 | offset_4 | ngspice s | Agrees |
 |---|---|---|---|---|---|---|---|
-| default | ss | 1.99 | -10.03 | -4.01 | -2.01 | 24 | yes |
-| default | fs | 4 | -12.03 | -6.02 | -6.01 | 27 | yes |
-| reltol | ss | 1.99 | -10.03 | -4.01 | -2.01 | 29 | yes |
-| reltol | fs | 4 | -12.03 | -6.02 | 4.01 | 28 | offset_4 off by +8.02 |
-| gear50 | ss | none | none | none | none | 19 | no offset_1 |
-| gear50 | fs | 6.01 | -14.03 | -6.02 | -6.01 | 17 | offset_1 off by +2.01 |
-| gear | ss | 1.99 | -10.03 | -4.01 | -2.01 | 22 | yes |
-| gear | fs | 4 | -10.02 | -6.02 | 4.01 | 21 | offset_4 off by +8.02 |
-| both | ss | -0.01 | -10.03 | -4.01 | -2.01 | 39 | yes |
-| both | fs | 4 | -10.03 | -6.02 | -4.01 | 38 | yes |
+| default | ss | 1.99 | -10.03 | -4.01 | -2.01 | 36 | yes |
+| default | fs | 4 | -10.03 | -6.02 | -4.01 | 31 | yes |
+| default | sf | -0.01 | -10.04 | -4.02 | -2.01 | 34 | yes |
+| reltol | ss | 1.99 | -10.03 | -4.01 | -2.01 | 37 | yes |
+| reltol | fs | 4 | -10.03 | -6.02 | -4.01 | 34 | yes |
+| reltol | sf | -0.01 | -10.04 | -4.02 | -2.01 | 39 | yes |
+| gear50 | ss | 1.99 | -10.03 | -4.01 | -2.01 | 34 | yes |
+| gear50 | fs | 4 | -10.02 | -6.02 | 4.01 | 32 | offset_4 off by +8.02 |
+| gear50 | sf | -0.01 | -10.04 | -4.02 | -2.01 | 33 | yes |
+| gear | ss | 1.99 | -10.03 | -4.01 | -2.01 | 30 | yes |
+| gear | fs | 4 | -10.02 | -6.02 | 4.01 | 27 | offset_4 off by +8.02 |
+| gear | sf | -0.01 | -10.04 | -4.02 | -2.01 | 30 | yes |
+| both | ss | -0.01 | -10.03 | -4.01 | -2.01 | 40 | yes |
+| both | fs | 4 | -10.03 | -6.02 | -4.01 | 37 | yes |
+| both | sf | -0.01 | -10.04 | -4.02 | -2.01 | 37 | yes |
 
-Cheapest agreeing setting: default. The deck states default.
+Cheapest agreeing setting: default. The deck states gear50 or gear. The deck's setting is not the one chosen.
 
 ## macro
 

@@ -86,3 +86,6 @@ The first controller compared dout with `!=`, which gives X when dout holds X, a
 
 ## Transient figures taken at the default step control
 Every transient bench ran at ngspice's defaults (trap, reltol 1e-3, largest step equal to the 100 ps print step), and the note on the read bench's run time above compared two such runs with each other. Against gear at a 20 ps step with reltol 1e-4, the read bench's split was 11% low at ss (320 against 360 mV) and its latch split 27% high at fs (87.7 against 69.2 mV), so the latch_split row's margin was 2 to 6 mV, not 22. The latch margin was 43 ps low at ss. The cause is trap's local truncation control on the fast sae, word-line and latch edges with steps as large as the print step. A coarser step, or gear at 50 ps, errs the other way. We now run `make convergence`, which runs each transient bench at ss and fs under five to seven settings and keeps the cheapest whose figures agree within 2% of the tightest. Each deck states its setting, and the latch_margin row moved from the function bench, which stays at the defaults because it only counts bit errors, to the converged timing bench.
+
+## Sense bench at a 50 ps step
+To bring CI within its time, the sense bench's print step went from 10 to 50 ps with trap, which gave the same offsets as 10 ps on four samples at ss and fs. In the CI run of that change all 50 samples at sf, -40 C failed to measure, because the latch decided 1 at -21 mV and 0 at 17 mV (decisions overlap), so the sense_offset row gave no value. The convergence check had not run the bench at sf, where its own row sits and the latch resolves slowest. The check now runs the sense bench at ss, fs and sf with four mismatch samples, and the bench uses gear at a 20 ps print step, which gave the same offsets as 10 ps on twelve samples at sf, -40 C in two thirds of the time.
