@@ -31,8 +31,9 @@ cdout13 dout13 0 10f
 cdout14 dout14 0 10f
 cdout15 dout15 0 10f
 
-* Trap at the print step agrees with the tightest setting within 0.2% at ss and fs.
-.options method=trap reltol=1e-3
+* Trap at reltol 1e-4 agrees with the tightest setting within 0.3% at ss, fs and tt. At the
+* default reltol power read 0.7% low at tt, where the row's margin is under 2%.
+.options method=trap reltol=1e-4
 .tran 100p 245n
 
 * Four warm-up cycles, then eight cycles of write and read.

@@ -8,10 +8,10 @@
 * The latch nodes carry the extracted column's flat names (xol_qo), which a schematic run lacks.
 .ic v(xdut.xcore.xcol15.xol_qo)=0
 
-* Gear at a 20 ps step agrees with the tightest setting within 2% at ss and fs. Trap at the print
-* step read the split 11% low at ss and the latch split 27% high at fs.
-.options method=gear
-.tran 100p 80n 0 20p
+* Trap at reltol 1e-4 and a 50 ps step agrees within 1.6% with gear at reltol 1e-6 and 5 ps at ss
+* and fs. At ngspice's defaults the split read 9% low at ss and the latch split 32% high at fs.
+.options method=trap reltol=1e-4
+.tran 100p 80n 0 50p
 .save v(clk) v(dout15) v(xdut.xcore.wl15_15) v(xdut.xcore.sae)
 + v(xdut.xcore.xcol15.bl) v(xdut.xcore.xcol15.blb) v(xdut.xcore.xcol15.s) v(xdut.xcore.xcol15.sb)
 

@@ -12,7 +12,8 @@ its benches and its flow, made by reading them, by block and Icarus runs on copi
 timing of the routed controller at four Liberty corners. DR22 to DR35 come from the review of the
 released macro, by its CI on a clean clone, by reading, and by runs on copies under other solver
 settings and controller slips. DR36 to DR40 come from the review of the plan's parts beyond the
-specification. Findings on parts not built yet are open and say so.
+specification. Findings on parts not built yet are open and say so. R3 is the review of the CI
+budget and step-control change, made by reading the change and the benches it touched.
 
 .. list-table::
    :header-rows: 1
@@ -375,13 +376,13 @@ specification. Findings on parts not built yet are open and say so.
      - high
      - KLU in the [spice] options of every configuration; the budget is 150 core-minutes of ngspice time, counted from each run's own log. The sense bench's print step went from 10 to 50 ps (same offsets on four samples at ss, a third of the time). No bench uses .noise
      - CI record in the README, with `python3 -m zamline.runtimes` over build/signoff
-     - CIRECORD
+     - fixed; the CI run of this tree took 125.7 core-minutes of ngspice time (2132 s wall on 8 cores), about 63 minutes of simulation on 2 cores
    * - DR28
      - ss, short whole-macro run: split 302 mV at the defaults against 367 mV at reltol 1e-4 and 361 mV with gear at 20 ps; latch_margin 40 ps low; at fs the latch split read 87.7 mV at the defaults and 68 to 70 mV converged, against its 66 mV row
      - high
-     - `make convergence` runs each transient bench at ss and fs under five to seven step controls and keeps the cheapest whose figures agree within 2% of gear at 20 ps with reltol 1e-4. read: gear at 20 ps; timing: gear at 50 ps; power and macro: the defaults; the latch_margin row moved from the macro bench to the timing bench
+     - `make convergence` runs each transient bench at ss and fs, and at its rows' own points, under several step controls and keeps the cheapest whose figures agree within 2% of the tightest (gear at 20 ps with reltol 1e-4, and for the read bench gear at 5 ps with reltol 1e-6). read: trap at reltol 1e-4 and 50 ps; timing: gear at 50 ps; sense: trap at a 20 ps print step; power, hold, write and macro: the defaults; the latch_margin row moved from the macro bench to the timing bench
      - the convergence table in the docs; the step control stated in each deck
-     - CONVSTATE
+     - fixed; latch_split reads 70.2 mV at fs against its 66 mV row, split 225 mV, and latch_margin 401 ps at ff (CI run)
    * - DR29
      - tt, 1.8 V, 27 C: 245.6 uW against the 250 uW row (1.8% margin), with the largest levers in s and sb swinging fully (about 25 uW), the output latch and sense internals (about 36 uW) and the write's second bit line (about 18 uW), not in the read swing
      - medium
@@ -447,10 +448,58 @@ specification. Findings on parts not built yet are open and say so.
      - medium
      - The budget is 150 core-minutes measured from CI's own run list, every mode row counted when it is built, and `make modes` for the corners that do not bound a row
      - CI record in the README
-     - DR39STATE
+     - open for the modes, which are not built; the rows built so far fit (CI record)
    * - DR40
      - In low-voltage operation an 8 ns access compared at the falling edge gives -1.34 ns of slack on the routed controller (ss, 1.60 V Liberty)
      - medium
      - dout is compared at the next rising edge and constrained at 8 ns after the edge (0.9 ns hold); the routed controller is also timed at the kit's 1.28 V Liberty, and a project row holds the dout path there
      - flow_setup, flow_hold and flow_dout_low_voltage rows
      - fixed for the dout path (8.980, 11.194 and 1.449 ns at slow, fast and 1.28 V); the whole controller does not close at 1.28 V (-5.283 ns from rst), which the modes will need
+   * - R3-1
+     - The timing bench's rows moved to ss and ff in CI, and make crossings printed 'met' for a timing run at tt, sf or fs that no row judged, whatever its figure
+     - high
+     - The crossings table prints such runs as not judged, with their figures from the run's log
+     - crossings table
+     - fixed
+   * - R3-2
+     - tt, sf and fs of the timing rows left CI with no converged record; the datasheet still said every corner; hold is least at ss, where the latches close slowest, not at ff
+     - medium
+     - make crossings runs the timing bench at tt, sf and fs and records bit errors and latch margin; the datasheet and the rows' reasons say ss and ff
+     - crossings table; setup_hold and latch_margin rows
+     - fixed; `make crossings` ran the timing bench at tt, sf and fs with 0 errors and latch margins of 544, 885 and 641 ps, which signoff judged met
+   * - R3-3
+     - The sense bench's convergence was checked at ss and sf, -40 C and fs, 105 C, not at the row's ss and sf, 105 C, where its 10.9 mV sigma lies
+     - medium
+     - The check runs the sense bench at every point of its row and at fs
+     - convergence table
+     - R33STATE
+   * - R3-4
+     - The 2% rule is wider than the power row's 1.8% margin, and power and hold were checked only at ss and fs while their rows sit at tt and ff
+     - medium
+     - The check also runs power at tt and hold at ff; the table gives each figure's own deviation, which for power is 0.2% or less
+     - convergence table
+     - R34STATE
+   * - R3-5
+     - The reference setting is not shown converged: reltol 1e-4 and gear at 20 ps with reltol 1e-4 differ by 2.3% on latch_split, about the row's 6% margin at fs
+     - medium
+     - The read bench is also run at gear with a 10 ps step and reltol 1e-5, which is its reference
+     - convergence table
+     - fixed; gear at 20 ps with reltol 1e-4 was 3.9% over gear at 5 ps with reltol 1e-6 on latch_split at fs, so the read bench moved to trap at reltol 1e-4 and 50 ps (within 1.6%). The converged latch split at fs is 66.5 mV against the 66 mV row, which the sense-path work must raise
+   * - R3-6
+     - The sense bench at a 20 ps print step costs more than the 50 ps one it replaced, and no budget line showed that the total fits
+     - medium
+     - The CI record counts every run from its log
+     - CI record in the README
+     - fixed; the sense bench took 11.0 core-minutes of the 125.7 in the CI run
+   * - R3-7
+     - The run-time record undercounts a run that times out, leaves out DRC, LVS, extraction, the flow and the Icarus benches, and read each log's creation time in whole seconds
+     - medium
+     - Creation times to the nanosecond; the README states what the count leaves out. A run that times out fails its row, so CI does not pass with it
+     - tests/test_runtimes.py; CI record
+     - fixed; the whole-second reading had added 9 core-minutes over 1,076 runs
+   * - R3-8
+     - The docs said that the sense bench used gear at 20 ps, while its deck states trap
+     - low
+     - The convergence table was run again on the deck as committed, and the failure note corrected
+     - convergence table; failure note
+     - fixed

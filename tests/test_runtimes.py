@@ -7,7 +7,7 @@ from zamline.runtimes import RuntimeRecordError, main, runtimes, seconds_of
 
 
 def birth(path):
-    return int(subprocess.run(["stat", "-c", "%W", str(path)], capture_output=True, text=True).stdout)
+    return float(subprocess.run(["stat", "-c", "%.9W", str(path)], capture_output=True, text=True).stdout)
 
 
 def make_run(folder, name, seconds, log="run.log", text="Circuit: * deck\n"):
@@ -27,14 +27,14 @@ def make_run(folder, name, seconds, log="run.log", text="Circuit: * deck\n"):
 def test_seconds_from_log_creation_to_last_write(tmp_path):
     make_run(tmp_path, "spec/read/tt", 300)
     make_run(tmp_path, "spec/snm/tt", 2)
-    assert dict(runtimes(tmp_path)) == {"spec/read/tt/run.log": 300, "spec/snm/tt/run.log": 2}
+    assert dict(runtimes(tmp_path)) == pytest.approx({"spec/read/tt/run.log": 300, "spec/snm/tt/run.log": 2})
 
 
 def test_logs_of_a_command_bench_count_each_run(tmp_path):
     make_run(tmp_path, "spec/model/tt", 40, log="front.log")
     make_run(tmp_path, "spec/model/tt", 90, log="read_path.log")
     make_run(tmp_path, "spec/model/tt", 140, log="run.log", text="access = 1.2\n")
-    assert dict(runtimes(tmp_path)) == {"spec/model/tt/front.log": 40, "spec/model/tt/read_path.log": 90}
+    assert dict(runtimes(tmp_path)) == pytest.approx({"spec/model/tt/front.log": 40, "spec/model/tt/read_path.log": 90})
 
 
 def test_run_without_log_is_left_out(tmp_path):

@@ -20,7 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/zamline.toml"
 BENCH_FOLDER = ROOT / "benches"
 OUT = ROOT / "build/convergence"
-CORNERS = {"ss": (1.62, -40), "fs": (1.62, 105), "sf": (1.62, -40)}
+# Points by name: the process is the name's first word.
+CORNERS = {"ss": (1.62, -40), "fs": (1.62, 105), "sf": (1.62, -40), "ff": (1.98, 105), "tt": (1.8, 27),
+           "ss_hot": (1.62, 105), "sf_hot": (1.62, 105)}
 TOLERANCE = 0.02
 
 # SETTINGS
@@ -33,8 +35,9 @@ SETTINGS = {
     "gear": ("gear", "1e-3", "20p"),
     "both50": ("gear", "1e-4", "50p"),
     "both": ("gear", "1e-4", "20p"),
+    "finest": ("gear", "1e-5", "10p"),
+    "ultra": ("gear", "1e-6", "5p"),
 }
-TIGHTEST = "both"
 
 # BENCHES
 # Figures compared, each with the smallest difference that counts (the bench's resolution).
@@ -48,18 +51,26 @@ BENCHES = {
     "macro": {"bit_errors": 0.0},
 }
 
-# A nominal amplifier has no offset to compare, so the sense bench runs four mismatch samples. It
-# also runs at sf, cold, where its own row sits and the latch resolves slowest.
-SAMPLES = {"sense": 4}
-BENCH_CORNERS = {"sense": ["ss", "fs", "sf"]}
+# The power row is met by less than 2%, so the power bench is held to a quarter of its margin.
+TOLERANCES = {"power": 0.005}
 
-# The function bench counts bit errors, so it runs at the default and tightest settings only. The
-# trap and gear settings at 50 ps were added for the read bench, which CI runs most often.
+# A nominal amplifier has no offset to compare, so the sense bench runs four mismatch samples.
+# Beside ss and fs, a bench also runs at the corner of a row that sits elsewhere.
+SAMPLES = {"sense": 4}
+BENCH_CORNERS = {"sense": ["ss", "fs", "ss_hot", "sf", "sf_hot"], "power": ["ss", "fs", "tt"], "hold": ["ss", "fs", "ff"]}
+
+# The function bench counts bit errors, so it runs at the default and tightest settings only, and
+# so does the hold bench, whose idle current is all but DC. The trap and gear settings at 50 ps
+# were added for the read bench, which CI runs most often.
 RUN_SETTINGS = {
     "macro": ["default", "both"],
+    "hold": ["default", "both"],
     "read": list(SETTINGS),
 }
 COMMON_SETTINGS = ["default", "reltol", "gear50", "gear", "both"]
+
+# The last setting that a bench runs is its reference. The read bench, whose latch split lies
+# closest to its row, is also held to two finer ones.
 
 OPTIONS = re.compile(r"^\.options\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 TRAN = re.compile(r"^(\.?tran)[ \t]+(\S+)[ \t]+(\S+)((?:[ \t]+\S+){0,2})[ \t]*$", re.IGNORECASE | re.MULTILINE)
@@ -171,7 +182,7 @@ def run(config, bench, setting, corner, keep):
     samples = SAMPLES.get(bench, 0)
     if not (keep and record.exists()):
         vdd, temp = CORNERS[corner]
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), f"{bench}_{setting}", "--corner", corner,
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), f"{bench}_{setting}", "--corner", corner.split("_")[0],
                    "--samples", str(samples), "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(folder)]
         record.unlink(missing_ok=True)
         finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -200,17 +211,19 @@ def near(seconds, cheapest):
     return seconds <= cheapest * 1.05 + 2.0
 
 
-def agrees(value, reference, resolution):
-    return abs(value - reference) <= max(TOLERANCE * abs(reference), resolution)
+def agrees(value, reference, resolution, tolerance=TOLERANCE):
+    return abs(value - reference) <= max(tolerance * abs(reference), resolution)
 
 
 # REPORT
 def report(benches, states, results):
     out = ["# Convergence of the transient benches", "",
            "Each transient bench was run through `signoff sim` of the sign-off configuration at ss (1.62 V, -40 C) "
-           "and fs (1.62 V, 105 C), on the netlists that it gives (the extracted column and bitcell), with KLU, "
-           "under each step control below. A setting is kept when every figure agrees with the tightest setting "
-           f"({TIGHTEST}) within {TOLERANCE:.0%} or the bench's resolution at every corner, and the cheapest such "
+           "and fs (1.62 V, 105 C), and at the points of its own rows where those lie elsewhere (sense at ss and sf, "
+           "1.62 V, -40 and 105 C; power at tt, 1.8 V, 27 C; hold at ff, 1.98 V, 105 C), on the netlists that it "
+           "gives (the extracted column and bitcell), with KLU, under each step control below. A setting is kept "
+           "when every figure agrees with the bench's last and tightest setting (both, and ultra for the read "
+           f"bench) within {TOLERANCE:.0%} (0.5% for power) or the bench's resolution at every point, and the cheapest such "
            "setting is written in the deck (a setting listed earlier wins a near tie). The sense bench runs four "
            "mismatch samples, since a nominal amplifier has no offset, and its stepped split resolves 2 mV. "
            "Seconds are ngspice's own, from each run's log, summed over the samples. "
@@ -222,6 +235,7 @@ def report(benches, states, results):
     choices = {}
     for bench in benches:
         figures = BENCHES[bench]
+        tightest = settings_of(bench)[-1]
         out += [f"## {bench}", "", "| Setting | Corner | " + " | ".join(figures) + " | ngspice s | Agrees |",
                 "|---|---|" + "---|" * len(figures) + "---|---|"]
         passing, cost = [], {}
@@ -229,7 +243,7 @@ def report(benches, states, results):
             ok, total = True, 0.0
             for corner in corners_of(bench):
                 values, seconds, failure = results[bench, name, corner]
-                reference = results[bench, TIGHTEST, corner][0]
+                reference = results[bench, tightest, corner][0]
                 cells, verdict = [], failure
                 for figure, resolution in figures.items():
                     if figure not in values:
@@ -238,8 +252,8 @@ def report(benches, states, results):
                         continue
                     cells.append(f"{values[figure]:.5g}")
                     if figure not in reference:
-                        verdict = verdict or f"no {figure} at {TIGHTEST}"
-                    elif not agrees(values[figure], reference[figure], resolution):
+                        verdict = verdict or f"no {figure} at {tightest}"
+                    elif not agrees(values[figure], reference[figure], resolution, TOLERANCES.get(bench, TOLERANCE)):
                         verdict = verdict or f"{figure} off by {values[figure] - reference[figure]:+.4g}"
                 ok = ok and not verdict
                 total += seconds or 0.0
@@ -257,7 +271,7 @@ def report(benches, states, results):
             if choices[bench] not in states[bench]:
                 note += " The deck's setting is not the one chosen."
         else:
-            note = f"No setting agrees with {TIGHTEST} at every corner. The deck states {state}."
+            note = f"No setting agrees with {tightest} at every corner. The deck states {state}."
         out += ["", note, ""]
     return "\n".join(out), choices
 
@@ -273,7 +287,7 @@ def main(argv=None):
     jobs = [(bench, name, corner) for bench in benches for name in settings_of(bench) for corner in corners_of(bench)]
 
     # Longest first, so the whole-macro runs of the function bench start at once.
-    order = sorted(jobs, key=lambda job: (job[0] != "macro", job[1] != TIGHTEST))
+    order = sorted(jobs, key=lambda job: (job[0] != "macro", job[1] != settings_of(job[0])[-1]))
     with ThreadPoolExecutor(args.jobs) as pool:
         done = dict(zip(order, pool.map(lambda job: run(config, *job, args.keep), order)))
     text, choices = report(benches, states, done)

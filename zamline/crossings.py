@@ -83,7 +83,7 @@ def table(title, rows, results):
         unjudged = [row for row in rows if verdicts.get(row) == "not judged"]
         verdict = failure or ("missed: " + ", ".join(misses) if misses else "") or (
             "no figure: " + ", ".join(missing) if missing else "") or (
-            "met" + (", no row here: " + ", ".join(unjudged) if unjudged else ""))
+            "not judged, no row here: " + ", ".join(unjudged) if unjudged else "met")
         out.append(f"| {process} | {vdd} | {temp} | " + " | ".join(cells) + f" | {verdict} |")
     return out + [""]
 
@@ -108,8 +108,8 @@ def main(argv):
            "tt, sf and fs, where CI does not run its rows. Every run is on the",
            "extracted column and bitcell with the schematic decoder, control and logic leaves, as in CI.",
            "Each verdict is signoff's, against the specification's rows and the project's (wl_delay,",
-           "setup_hold, latch_margin). Where no row applies, the figure is read from the run's log, and",
-           "'met' covers only the rows that signoff judged.", "",
+           "setup_hold, latch_margin). Where no row applies, the figure is read from the run's log and",
+           "is not judged.", "",
            f"Made by `make crossings` (`python3 -m zamline.crossings --jobs {options.jobs}{' --keep' if options.keep else ''}`), "
            f"{len(jobs)} runs, {hours:.1f} core-hours.", ""]
     out += table("Read bench", READ_ROWS, reads)

@@ -24,11 +24,11 @@ def seconds_of(folder_or_log):
     """
     path = Path(folder_or_log)
     log = path / "run.log" if path.is_dir() else path
-    done = subprocess.run(["stat", "-c", "%W %.9Y", str(log)], capture_output=True, text=True)
+    done = subprocess.run(["stat", "-c", "%.9W %.9Y", str(log)], capture_output=True, text=True)
     fields = done.stdout.split()
-    if done.returncode != 0 or len(fields) != 2 or fields[0] in ("0", "-"):
+    if done.returncode != 0 or len(fields) != 2 or float(fields[0]) == 0:
         raise RuntimeRecordError(f"no creation time for {log}: {done.stderr.strip() or done.stdout.strip()}")
-    return float(fields[1]) - int(fields[0])
+    return float(fields[1]) - float(fields[0])
 
 
 def runtimes(folder):

@@ -76,42 +76,45 @@ The column stacks, from the bottom, the output latch, the sense amplifier with i
 
 ## Results
 
-From the CI run of this tree (`make check`, which runs `signoff run` on the zamline, bitcell and column configurations). The margin is the distance from the limit.
+From the CI run of this tree (`make check`, which runs `signoff run` on the zamline, bitcell and column configurations). The margin is the distance from the limit. Every transient bench runs at the step control that `make convergence` chose for it (`doc/convergence.md`).
 
 | Row | Limit | Figure | Margin | Where | Netlist |
 |---|---|---|---|---|---|
 | function_tt, function | 0 errors of 512 | 0 at every corner | | tt, ss, ff, sf, fs | extracted column |
-| latch_margin (project) | at least 100 ps | 393 ps (858 ps the most) | 293 ps | ff | extracted column |
-| setup_hold (project) | 0 errors of 96 | 0 at every corner | | tt, ss, ff, sf, fs | extracted column |
+| latch_margin (project) | at least 100 ps | 401 ps (886 ps at ss) | 301 ps | ff | extracted column |
+| setup_hold (project) | 0 errors of 96 | 0 at ss and ff | | ss, ff | extracted column |
 | read_snm | at least 160 mV | 330 mV | 170 mV | sf, 1.62 V, 105 C | extracted bitcell |
 | read SNM mean - 4 sigma, 200 samples | at least 60 mV | 298 mV cold, 270 mV hot | 210 mV | sf, 1.62 V, 105 C | extracted bitcell |
 | write trip mean - 4 sigma, 200 samples | at least 150 mV | 331 mV cold, 306 mV hot | 156 mV | fs, 1.62 V, 105 C | extracted bitcell |
-| split | at least 100 mV | 242 mV | 142 mV | fs | extracted column, fifteen neighbours |
-| latch_split (project) | at least 66 mV | 88 mV | 22 mV | fs | extracted column |
-| read_access | at most 4 ns | 1.92 ns | 2.08 ns | ss | schematic decoder, extracted column |
-| wl_delay (project) | at most 1.0 ns | 0.81 ns | 0.19 ns | ss | schematic decoder, extracted column |
-| power | at most 250 uW | 245.6 uW | 4.4 uW | tt, 1.8 V, 27 C | extracted column |
-| sense_offset (project) | sigma at most 15 mV | 11.0 mV | 4.0 mV | ss, 105 C, 50 samples | schematic sense amplifier |
-| hold_leakage (stretch) | at most 5 nA per bit | 3.4 nA | 1.6 nA | ff, 1.98 V, 105 C | extracted column |
-| model_access | within 15% | 3.2% | 11.8 points | tt | model against the extracted column |
+| split | at least 100 mV | 225 mV | 125 mV | fs | extracted column, fifteen neighbours |
+| latch_split (project) | at least 66 mV | 70.2 mV | 4.2 mV | fs | extracted column |
+| read_access | at most 4 ns | 1.90 ns | 2.10 ns | ss | schematic decoder, extracted column |
+| wl_delay (project) | at most 1.0 ns | 0.80 ns | 0.20 ns | ss | schematic decoder, extracted column |
+| power | at most 250 uW | 245.3 uW | 4.7 uW | tt, 1.8 V, 27 C | extracted column |
+| sense_offset (project) | sigma at most 15 mV | 10.9 mV | 4.1 mV | ss, 105 C, 50 samples | schematic sense amplifier |
+| hold_leakage (stretch) | at most 5 nA per bit | 4.09 nA | 0.91 nA | ff, 1.98 V, 105 C | extracted column |
+| model_access | within 15% | 1.1% | 13.9 points | tt | model against the extracted column |
 | model_split (project) | at least 100 mV | 318 mV | 218 mV | tt | model |
 | march_bench | 0 failures | 0 | | Icarus | real-number model |
 | march_reset | 0 unknown outputs | 0 | | Icarus | RTL |
+| march_bench_gates (project) | 0 failures | 0, and the unknown-cell case a listed miss | | Icarus | synthesised controller |
+| march_reset_gates (project) | 0 unknown outputs | 0 | | Icarus | synthesised controller |
 | flow_violations | 0 | 0 | | slow and fast | routed controller |
-| flow_setup | at least 0 ns | 2.663 ns | 2.663 ns | slow (ss, 1.60 V, -40 C Liberty) | routed controller |
-| flow_hold | at least 0 ns | 0.212 ns | 0.212 ns | fast (ff, 1.95 V, 100 C Liberty) | routed controller |
+| flow_setup | at least 0 ns | 1.845 ns | 1.845 ns | slow (ss, 1.60 V, -40 C Liberty) | routed controller |
+| flow_hold | at least 0 ns | 0.211 ns | 0.211 ns | fast (ff, 1.95 V, 100 C Liberty) | routed controller |
+| flow_dout_low_voltage (project) | at least 0 ns | 1.449 ns | 1.449 ns | ss, 1.28 V, -40 C Liberty | routed controller |
 
 The split is taken at sae 10% of vdd at column 15, the farthest from the word-line drivers, on word 15. Read SNM sigma is 11.0 mV cold and 12.1 mV hot, and write trip sigma 27.1 mV cold and 28.3 mV hot. The sense-offset row simulates the sense amplifier alone from its schematic.
 
-Read path at each corner, from the read bench of the same run (column 15, word 15). The latch split is s - sb at sae 10%, which lags the bit-line split through the isolation and write cut-off PMOS.
+Read path at each corner, from the read bench of the same run (column 15, word 15, gear at a 20 ps step). The latch split is s - sb at sae 10%, which lags the bit-line split through the isolation and write cut-off PMOS.
 
 | Corner | clk to word line (ns) | clk to sae (ns) | split (mV) | latch split (mV) | access (ns) |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.56 | 0.77 | 347 | 112 | 1.28 |
-| ss, 1.62 V, -40 C | 0.81 | 1.12 | 320 | 90 | 1.92 |
-| ff, 1.98 V, 105 C | 0.43 | 0.60 | 441 | 156 | 0.97 |
-| sf, 1.62 V, -40 C | 0.76 | 1.08 | 576 | 164 | 1.76 |
-| fs, 1.62 V, 105 C | 0.68 | 0.92 | 242 | 88 | 1.56 |
+| tt, 1.8 V, 27 C | 0.56 | 0.76 | 363 | 109 | 1.25 |
+| ss, 1.62 V, -40 C | 0.80 | 1.10 | 361 | 102 | 1.90 |
+| ff, 1.98 V, 105 C | 0.44 | 0.59 | 399 | 128 | 0.95 |
+| sf, 1.62 V, -40 C | 0.75 | 1.04 | 454 | 117 | 1.71 |
+| fs, 1.62 V, 105 C | 0.67 | 0.89 | 225 | 70 | 1.52 |
 
 The read bench also ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the timing bench at four worst points, in `doc/crossings.md` (`make crossings`). Every one of the 49 runs met its rows. The least split is 242 mV (fs, 1.62 V, 105 C), and the longest access (1.92 ns) and word-line delay (0.81 ns) are at ss, 1.62 V, -40 C, which are the conditions of the fs and ss sign-off corners.
 
@@ -125,10 +128,10 @@ The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words hol
 | control | 55.2 |
 | sense-enable delay | 28.5 |
 | decoder | 9.7 |
-| 16 columns | 128.4 |
-| total | 245.6 |
+| 16 columns | 128.1 |
+| total | 245.3 |
 
-The total meets the 250 uW row, and misses the plan's 225 uW budget by about 21 uW. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.1 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
+The total meets the 250 uW row, and misses the plan's 225 uW budget by about 20 uW. The power bench runs at ngspice's default step control, which agrees with the tightest setting within 0.2% at ss, fs and tt. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.1 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
 
 ## Mismatch
 
@@ -152,7 +155,7 @@ The model reads access as t(clk to clk_d) + t(chain) + t(SA) + t(out), and the s
 | extracted column, word line up in 50 ps as precharge ends | C_bl, from the slope of the falling bit line from 0.3 to 0.5 V below vdd, once the word line has settled |
 | extracted column under the replayed pre_b, word line and sae | t(SA), sae to the latch deciding, and t(out), latch to dout, the slower of a 1 and a 0, and the latch split (s - sb at sae 10%) |
 
-The cell and bit-line blocks run for a 1 (read on blb) and a 0 (read on bl), and the model takes the smaller split. At tt, 1.8 V, 27 C the terms are 0.157 ns clock, 0.590 ns chain, 0.068 ns sense and 0.422 ns output, so 1.237 ns against 1.278 ns on the whole macro (3.2% short). On bl the cell draws 75 uA in the window (123 uA at the word line's peak) into 26.4 fF, so the split is 318 mV against 347 mV on the whole macro, and the latch split 102 mV against 112 mV. These figures are from the model's blocks on the netlists of `signoff sim signoff/zamline.toml model --corner tt`, and the CI run gives the rows.
+The cell and bit-line blocks run for a 1 (read on blb) and a 0 (read on bl), and the model takes the smaller split. At tt, 1.8 V, 27 C the terms are 0.157 ns clock, 0.590 ns chain, 0.068 ns sense and 0.422 ns output, so 1.237 ns against 1.251 ns on the whole macro (1.1% short). On bl the cell draws 75 uA in the window (123 uA at the word line's peak) into 26.4 fF, so the split is 318 mV against 363 mV on the whole macro, and the latch split 102 mV against 109 mV. These figures are from the model's blocks on the netlists of `signoff sim signoff/zamline.toml model --corner tt`, and the CI run gives the rows.
 
 ![Model access and split over process, supply and temperature, with the transistor runs](shmoo.png)
 
@@ -207,7 +210,7 @@ The March bench (`tb/march_tb.sv`) runs the controller against the model in 40 r
 
 In the reset runs the bench asserts rst for one cycle and drives dout with 5a5a from then until the third cycle after release. No read expects a word of mixed bits, so a compare left pending across the reset flags a word. A stuck dout bit fails every word, as a latch split below the offset does, and only the column map tells the two apart.
 
-At the 100 mV floor the latch sees 32 mV, under the 66 mV offset, so every word is expected to fail there. The macro itself keeps at least 88 mV at the latch (fs), which the latch_split row holds at 66 mV. The timing bench checks the setup and hold reports at 2.1 and 1.9 ns before and 0.9 and 1.1 ns after the edge, and that dout changes at the access delay. The reset test checks every output bit for X or Z after reset.
+At the 100 mV floor the latch sees 32 mV, under the 66 mV offset, so every word is expected to fail there. The macro itself keeps at least 70.2 mV at the latch (fs), which the latch_split row holds at 66 mV. The timing bench checks the setup and hold reports at 2.1 and 1.9 ns before and 0.9 and 1.1 ns after the edge, and that dout changes at the access delay. The reset test checks every output bit for X or Z after reset.
 
 `tb/run.sh` exits 1 when a bench reports failures. The sign-off configuration calls it with `--figure`, which exits 0 once the simulation has run and printed its figure, so that the row judges the figure and a planted fault fails the row rather than the run.
 
@@ -253,4 +256,4 @@ At 1.28 V the compare of dout closes, but the controller as a whole does not. Th
 
 ## Limits of this release
 
-The power row is met with 4.4 uW to spare, and the plan's 225 uW budget is not (see Power). The decoder, control, sense-enable delay and input latches are schematic, with estimated wire loads. The model's split is not a sign-off figure away from tt, where the split row on the whole macro holds at every corner.
+The power row is met with 4.7 uW to spare, and the plan's 225 uW budget is not (see Power). The decoder, control, sense-enable delay and input latches are schematic, with estimated wire loads. The model's split is not a sign-off figure away from tt, where the split row on the whole macro holds at every corner.

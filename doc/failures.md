@@ -85,7 +85,12 @@ The model then took C_bl from the falling bit line between 0.1 and 0.3 V below v
 The first controller compared dout with `!=`, which gives X when dout holds X, and the `if` took that as a pass. With the real-number model's sense offset set to zero, so that every read of a balanced column gives X, the controller ended with pass high and an empty fail map after 80 unknown reads (the March bench with `+offset_mv=0`, run on the first controller). The compare is now `!==`, so an unknown read is flagged at its address. Synthesis treats both alike.
 
 ## Transient figures taken at the default step control
-Every transient bench ran at ngspice's defaults (trap, reltol 1e-3, largest step equal to the 100 ps print step), and the note on the read bench's run time above compared two such runs with each other. Against gear at a 20 ps step with reltol 1e-4, the read bench's split was 11% low at ss (320 against 360 mV) and its latch split 27% high at fs (87.7 against 69.2 mV), so the latch_split row's margin was 2 to 6 mV, not 22. The latch margin was 43 ps low at ss. The cause is trap's local truncation control on the fast sae, word-line and latch edges with steps as large as the print step. A coarser step, or gear at 50 ps, errs the other way. We now run `make convergence`, which runs each transient bench at ss and fs under five to seven settings and keeps the cheapest whose figures agree within 2% of the tightest. Each deck states its setting, and the latch_margin row moved from the function bench, which stays at the defaults because it only counts bit errors, to the converged timing bench.
+Every transient bench ran at ngspice's defaults (trap, reltol 1e-3, largest step equal to the 100 ps print step), and the note on the read bench's run time above compared two such runs with each other. Against gear at a 20 ps step with reltol 1e-4, the read bench's split was 11% low at ss (320 against 360 mV) and its latch split 27% high at fs (87.7 against 69.2 mV), so the latch_split row's margin was 2 to 6 mV, not 22. The latch margin was 43 ps low at ss. The cause is trap's local truncation control on the fast sae, word-line and latch edges with steps as large as the print step. A coarser step, or gear at 50 ps, errs the other way. We now run `make convergence`, which runs each transient bench at ss and fs, and at its rows' own points, under several settings and keeps the cheapest whose figures agree within 2% of the tightest. Each deck states its setting, and the latch_margin row moved from the function bench, which stays at the defaults because it only counts bit errors, to the converged timing bench.
+
+The first reference, gear at 20 ps with reltol 1e-4, was not converged either. Gear at 10 ps with reltol 1e-5 and at 5 ps with reltol 1e-6 agree with each other within 0.9%, and put the latch split at fs at 66.5 mV, where the first reference gave 69.2 mV and gear at 20 ps 70.2 mV, the setting that the read bench had taken from it. The read bench now runs trap at reltol 1e-4 with a 50 ps step, within 1.6% of the finest setting at ss and fs. The latch_split row is then met by less than a millivolt of converged margin at fs.
 
 ## Sense bench at a 50 ps step
-To bring CI within its time, the sense bench's print step went from 10 to 50 ps with trap, which gave the same offsets as 10 ps on four samples at ss and fs. In the CI run of that change all 50 samples at sf, -40 C failed to measure, because the latch decided 1 at -21 mV and 0 at 17 mV (decisions overlap), so the sense_offset row gave no value. The convergence check had not run the bench at sf, where its own row sits and the latch resolves slowest. The check now runs the sense bench at ss, fs and sf with four mismatch samples, and the bench uses gear at a 20 ps print step, which gave the same offsets as 10 ps on twelve samples at sf, -40 C in two thirds of the time.
+To bring CI within its time, the sense bench's print step went from 10 to 50 ps with trap, which gave the same offsets as 10 ps on four samples at ss and fs. In the CI run of that change all 50 samples at sf, -40 C failed to measure, because the latch decided 1 at -21 mV and 0 at 17 mV (decisions overlap), so the sense_offset row gave no value. The convergence check had not run the bench at sf, where its own row sits and the latch resolves slowest. The check now runs the sense bench with four mismatch samples at fs and at every point of its own row (ss and sf, -40 and 105 C). The bench uses trap at a 20 ps print step, which agreed there with the tightest setting, where gear at 20 ps moved one sample's offset at fs by 8 mV. Gear at 20 ps had given the same offsets as 10 ps on twelve samples at sf, -40 C, in two thirds of the time.
+
+## Hold leakage chosen by the solver
+With KLU the hold bench gave 4.09 nA a bit at ff, 1.98 V, 105 C, and 3.42 nA with ngspice's default solver on the same deck. The bench only writes, so the 16 output latches keep the state of the operating point, and the two solvers settled them differently. With every output latch started at dout 0 by `.ic`, both solvers gave 4.14 nA, and with every one at dout 1 the macro leaks 3.42 nA (`signoff sim` of the hold bench and of a copy with the other state, at ff). The bench now starts every output latch at dout 0, the leakier state.
