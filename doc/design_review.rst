@@ -376,13 +376,13 @@ budget and step-control change, made by reading the change and the benches it to
      - high
      - KLU in the [spice] options of every configuration; the budget is 150 core-minutes of ngspice time, counted from each run's own log. The sense bench's print step went from 10 to 50 ps (same offsets on four samples at ss, a third of the time). No bench uses .noise
      - CI record in the README, with `python3 -m zamline.runtimes` over build/signoff
-     - fixed; the CI run of this tree took 125.7 core-minutes of ngspice time (2132 s wall on 8 cores), about 63 minutes of simulation on 2 cores
+     - fixed; the CI run of this tree took 122.2 core-minutes of ngspice time (2235 s wall on 8 cores, beside other runs), about 61 minutes of simulation on 2 cores
    * - DR28
      - ss, short whole-macro run: split 302 mV at the defaults against 367 mV at reltol 1e-4 and 361 mV with gear at 20 ps; latch_margin 40 ps low; at fs the latch split read 87.7 mV at the defaults and 68 to 70 mV converged, against its 66 mV row
      - high
      - `make convergence` runs each transient bench at ss and fs, and at its rows' own points, under several step controls and keeps the cheapest whose figures agree within 2% of the tightest (gear at 20 ps with reltol 1e-4, and for the read bench gear at 5 ps with reltol 1e-6). read: trap at reltol 1e-4 and 50 ps; timing: gear at 50 ps; sense: trap at a 20 ps print step; power, hold, write and macro: the defaults; the latch_margin row moved from the macro bench to the timing bench
      - the convergence table in the docs; the step control stated in each deck
-     - fixed; latch_split reads 70.2 mV at fs against its 66 mV row, split 225 mV, and latch_margin 401 ps at ff (CI run)
+     - fixed; in the CI run latch_split reads 67.6 mV at fs against its 66 mV row (66.5 mV at the finest setting), split 222 mV, and latch_margin 401 ps at ff
    * - DR29
      - tt, 1.8 V, 27 C: 245.6 uW against the 250 uW row (1.8% margin), with the largest levers in s and sb swinging fully (about 25 uW), the output latch and sense internals (about 36 uW) and the write's second bit line (about 18 uW), not in the read swing
      - medium
@@ -394,7 +394,7 @@ budget and step-control change, made by reading the change and the benches it to
      - low
      - The datasheet level is corrected from the converged read at tt. The jump and the peak are taken up with the sense-path work
      - read bench at tt; crossings table
-     - datasheet level fixed (1.11 to 1.13 V at tt, converged read); the jump and the peak are open
+     - datasheet level fixed (1.11 to 1.14 V at tt, converged read). The jump came from the default step control: the converged crossings give 383, 357 and 329 mV at tt, 1.8 V, -40, 27 and 105 C. The peak is open
    * - DR31
      - Copies of the controller with done as a one-cycle pulse, pass not gated by done, writes that go on after done, dout[0] never compared, and a reset that leaves a compare pending all passed the March and reset benches, and `tb/run.sh` exited 0 on a failing bench
      - medium
@@ -472,13 +472,13 @@ budget and step-control change, made by reading the change and the benches it to
      - medium
      - The check runs the sense bench at every point of its row and at fs
      - convergence table
-     - R33STATE
+     - fixed; at trap and a 20 ps print step every one of the four samples agrees with the tightest setting at the five points, where gear moved one sample at fs by 8 mV
    * - R3-4
      - The 2% rule is wider than the power row's 1.8% margin, and power and hold were checked only at ss and fs while their rows sit at tt and ff
      - medium
-     - The check also runs power at tt and hold at ff; the table gives each figure's own deviation, which for power is 0.2% or less
+     - The check also runs power at tt and hold at ff, and holds power to 0.5%, a quarter of its row's margin
      - convergence table
-     - R34STATE
+     - fixed; at tt power read 245.3 uW at the default reltol against 247.1 uW at the tightest setting, so the power bench moved to reltol 1e-4 (within 0.3%) and is held to 0.5%; hold agrees within 0.1% at ff
    * - R3-5
      - The reference setting is not shown converged: reltol 1e-4 and gear at 20 ps with reltol 1e-4 differ by 2.3% on latch_split, about the row's 6% margin at fs
      - medium
@@ -490,7 +490,7 @@ budget and step-control change, made by reading the change and the benches it to
      - medium
      - The CI record counts every run from its log
      - CI record in the README
-     - fixed; the sense bench took 11.0 core-minutes of the 125.7 in the CI run
+     - fixed; the sense bench took 12.5 core-minutes of the 122.2 in the CI run
    * - R3-7
      - The run-time record undercounts a run that times out, leaves out DRC, LVS, extraction, the flow and the Icarus benches, and read each log's creation time in whole seconds
      - medium

@@ -82,6 +82,7 @@ def results(values, seconds_by_setting):
 
 
 NAMES = ["default", "reltol", "gear50", "gear", "both"]
+COST = {"default": 50, "reltol": 70, "gear50": 80, "gear": 140, "both": 170}
 
 
 @pytest.fixture
@@ -93,8 +94,7 @@ def one_figure(monkeypatch):
 def test_cheapest_agreeing_setting_is_chosen(one_figure):
     values = {"default": {"ss": 300, "fs": 242}, "reltol": {"ss": 359, "fs": 222},
               "gear50": {"ss": 356, "fs": 226}, "gear": {"ss": 361, "fs": 225}, "both": {"ss": 360, "fs": 225}}
-    cost = {"default": 50, "reltol": 70, "gear50": 80, "gear": 140, "both": 170}
-    text, choices = report(["read"], {"read": ["default"]}, results(values, cost))
+    text, choices = report(["read"], {"read": ["default"]}, results(values, COST))
     assert choices == {"read": "reltol"}
     assert "The deck's setting is not the one chosen." in text
 
@@ -102,15 +102,13 @@ def test_cheapest_agreeing_setting_is_chosen(one_figure):
 def test_one_corner_off_rules_a_setting_out(one_figure):
     values = {"default": {"ss": 360, "fs": 242}, "reltol": {"ss": 360, "fs": 218},
               "gear50": {"ss": 356, "fs": 226}, "gear": {"ss": 361, "fs": 225}, "both": {"ss": 360, "fs": 225}}
-    cost = {"default": 50, "reltol": 70, "gear50": 80, "gear": 140, "both": 170}
-    _, choices = report(["read"], {"read": ["gear50"]}, results(values, cost))
+    _, choices = report(["read"], {"read": ["gear50"]}, results(values, COST))
     assert choices == {"read": "gear50"}
 
 
 def test_missing_figure_never_agrees(one_figure):
     values = {name: {"ss": 360, "fs": 225} for name in NAMES}
-    cost = {"default": 50, "reltol": 70, "gear50": 80, "gear": 140, "both": 170}
-    runs = results(values, cost)
+    runs = results(values, COST)
     runs["read", "default", "fs"] = ({}, 50, "")
     _, choices = report(["read"], {"read": ["default"]}, runs)
     assert choices == {"read": "reltol"}

@@ -1,4 +1,4 @@
-"""Step-control check of the transient benches: each at its own setting and at tighter ones, at ss and fs.
+"""Step-control check of the transient benches: each under several settings, at ss, fs and its rows' own points.
 
     python3 -m zamline.convergence [--jobs N] [--keep] [--bench NAME ...] > doc/convergence.md
 """
@@ -8,7 +8,6 @@ import json
 import re
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -59,18 +58,16 @@ TOLERANCES = {"power": 0.005}
 SAMPLES = {"sense": 4}
 BENCH_CORNERS = {"sense": ["ss", "fs", "ss_hot", "sf", "sf_hot"], "power": ["ss", "fs", "tt"], "hold": ["ss", "fs", "ff"]}
 
-# The function bench counts bit errors, so it runs at the default and tightest settings only, and
-# so does the hold bench, whose idle current is all but DC. The trap and gear settings at 50 ps
-# were added for the read bench, which CI runs most often.
+# The last setting that a bench runs is its reference. The function bench counts bit errors, so
+# it runs at the default and tightest settings only, and so does the hold bench, whose idle
+# current is all but DC. The read bench, which CI runs most often and whose latch split lies
+# closest to its row, also runs the 50 ps settings and is held to two finer references.
 RUN_SETTINGS = {
     "macro": ["default", "both"],
     "hold": ["default", "both"],
     "read": list(SETTINGS),
 }
 COMMON_SETTINGS = ["default", "reltol", "gear50", "gear", "both"]
-
-# The last setting that a bench runs is its reference. The read bench, whose latch split lies
-# closest to its row, is also held to two finer ones.
 
 OPTIONS = re.compile(r"^\.options\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 TRAN = re.compile(r"^(\.?tran)[ \t]+(\S+)[ \t]+(\S+)((?:[ \t]+\S+){0,2})[ \t]*$", re.IGNORECASE | re.MULTILINE)

@@ -33,25 +33,25 @@ Figures from the CI run of this tree (`make check` on a clean clone with an empt
 | Read SNM, worst corner (sf, 105 C), 1.62 V | at least 160 mV | 330 mV | extracted bitcell |
 | Read SNM mean - 4 sigma, 200 samples, sf, 1.62 V | at least 60 mV | 298 mV cold, 270 mV hot | extracted bitcell |
 | Write trip mean - 4 sigma, 200 samples, fs, 1.62 V | at least 150 mV | 331 mV cold, 306 mV hot | extracted bitcell |
-| Bit-line split at sense enable, every corner | at least 100 mV | 225 mV (fs) | extracted column with fifteen neighbours |
-| Split at the sense latch, every corner (project row) | at least 66 mV | 70.2 mV (fs) | extracted column |
+| Bit-line split at sense enable, every corner | at least 100 mV | 222 mV (fs) | extracted column with fifteen neighbours |
+| Split at the sense latch, every corner (project row) | at least 66 mV | 67.6 mV (fs) | extracted column |
 | Read access, clock edge to data valid | at most 4 ns | 1.90 ns (ss) | schematic decoder driving the extracted column |
-| Supply power, write and read alternating with toggling data, 50 MHz, 1.8 V, 27 C | at most 250 uW | 245.3 uW | extracted column |
-| Hold leakage per bit, ff, 1.98 V, 105 C (stretch) | at most 5 nA | 4.09 nA | extracted column |
-| Model read access against the extracted column, tt | within 15% | 1.1% | model and extracted column |
+| Supply power, write and read alternating with toggling data, 50 MHz, 1.8 V, 27 C | at most 250 uW | 247.7 uW | extracted column |
+| Hold leakage per bit, ff, 1.98 V, 105 C (stretch) | at most 5 nA | 4.14 nA | extracted column |
+| Model read access against the extracted column, tt | within 15% | 0.45% | model and extracted column |
 | Model split at sense enable, tt (project row) | at least 100 mV | 318 mV | model |
 | March C- bench against the real-number model, RTL and synthesised netlist | 0 failures | 0 and 0 | SystemVerilog, Icarus |
 | Outputs unknown after reset, RTL and synthesised netlist | 0 | 0 and 0 | SystemVerilog, Icarus |
 | March C- controller, routing and DRC violations | 0 | 0 | routed on sky130hd |
 | Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 1.845 ns setup, 0.211 ns hold | routed on sky130hd |
 
-All three configurations gave SIGNOFF PASS, with zero DRC errors in the bitcell and column decks and an LVS match for both. The five planted faults were caught. Under the sense-chain fault the read bench gave a split of 0.3 to 20 mV, and the model a split of 0 mV. The two March faults gave 64 and 15 failures. The latch split is the closest row: 70.2 mV at fs against 66 mV, where ngspice's default step control had read 87.7 mV. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 95.7 um (signoff's column.area_um2, 307 um2, is again the box of every layer). The power breakdown by block is in the datasheet.
+All three configurations gave SIGNOFF PASS, with zero DRC errors in the bitcell and column decks and an LVS match for both. The five planted faults were caught. Under the sense-chain fault the read bench gave a split of -0.1 to 16 mV, and the model a split of 0 mV. The cell-ratio fault gave a read SNM of 131 mV, and the two March faults 64 and 15 failures. The latch split is the closest row: 67.6 mV at fs against 66 mV. ngspice's default step control had read 87.7 mV there, and the finest setting of the convergence check reads 66.5 mV, so the row holds by about half a millivolt. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 95.7 um (signoff's column.area_um2, 307 um2, is again the box of every layer). The power breakdown by block is in the datasheet.
 
 The hold bench only writes, so its output latches kept the state of the operating point, which KLU and the default solver chose differently (4.09 against 3.42 nA a bit at ff). The bench now starts every output latch at dout 0, the leakier of the two states, and both solvers then give 4.14 nA (`signoff sim` of the hold bench at ff).
 
 ## CI
 
-The CI run of this tree took 2132 s wall on 8 cores, with 6 simulations at once. Its ngspice runs took 125.7 core-minutes, timed from each run's own log by `python3 -m zamline.runtimes build/signoff`, which `make check` prints: 114.1 in the zamline configuration, 11.5 in the column configuration and 0.1 in the bitcell configuration. That run printed 134.8, because it still read each log's creation time in whole seconds, which added up to a second to each of its 1,076 runs. The five macro runs take 56.6 core-minutes (632 to 713 s each), the read bench about 38 in all (five runs in each configuration, the sense-chain fault's five and the model's two), the 1,020 short runs of the snm, write and sense benches 16.8, the timing bench at ss and ff 6.4, hold 4.7 and power 2.3. pytest (90 s), the OpenROAD flow, the Icarus benches, DRC, LVS and extraction are not in that count. On a 2-core machine the simulations alone take about 63 minutes, so CI should finish there in about 75 minutes, within its 120-minute limit.
+The CI run of this tree took 2235 s wall on 8 cores, with 6 simulations at once. Its ngspice runs took 122.2 core-minutes, timed from each run's own log by `python3 -m zamline.runtimes build/signoff`, which `make check` prints: 114.1 in the zamline configuration, 8.0 in the column configuration and 0.1 in the bitcell configuration. `make crossings`, `make shmoo` and `make plots` ran beside it with two simulations each, so its runs are slower than alone. The five macro runs take 57.0 core-minutes (648 to 712 s each), the read bench 28.7 (five runs in each configuration, the sense-chain fault's five and the model's two), the 1,020 short runs of the snm, write and sense benches 19.5, the timing bench at ss and ff 7.2, hold 5.2 and power 3.7. pytest (83 s), the OpenROAD flow, the Icarus benches, DRC, LVS and extraction are not in that count. On a 2-core machine the simulations alone take about 61 minutes, so CI should finish there in about 70 minutes, within its 120-minute limit. The CI run before it, with nothing beside it and the read bench at gear and 20 ps, took 2132 s, and its logs give 125.7 core-minutes.
 
 Every configuration sets KLU. The timing bench's two project rows run at ss and ff in CI, and `make crossings` runs them at tt, sf and fs.
 
@@ -69,7 +69,7 @@ Run the tests and the sign-off of every configuration. This is what `.ci/run` ca
 
     make check
 
-Longer runs outside CI: `make convergence` runs every transient bench under several step controls at ss and fs and at its rows' own corners and writes `doc/convergence.md` (about 330 core-minutes; `make convergence KEEP=--keep` takes runs already recorded), `make window` repeats the bitcell sizing search (about 70 core-minutes), `make crossings` runs the read and timing benches over every process, supply and temperature and the timing bench at seven points (52 whole-macro runs; `make crossings KEEP=--keep` finishes a stopped table), `make shmoo` runs the read-access model's blocks over every process, supply and temperature (45 runs, about 40 core-minutes) and writes `doc/shmoo.md`, its plot and the real-number model's figures, `make plots` redraws the datasheet plots and `make pictures PYTHON=$PYTHON_EXE` the layout pictures, with KLayout's Python module.
+Longer runs outside CI: `make convergence` runs every transient bench under several step controls at ss and fs and at its rows' own corners and writes `doc/convergence.md` (about 6 core-hours; `make convergence KEEP=--keep` takes runs already recorded), `make window` repeats the bitcell sizing search (about 70 core-minutes), `make crossings` runs the read and timing benches over every process, supply and temperature and the timing bench at seven points (52 whole-macro runs; `make crossings KEEP=--keep` finishes a stopped table), `make shmoo` runs the read-access model's blocks over every process, supply and temperature (45 runs, about 24 core-minutes) and writes `doc/shmoo.md`, its plot and the real-number model's figures, `make plots` redraws the datasheet plots and `make pictures PYTHON=$PYTHON_EXE` the layout pictures, with KLayout's Python module.
 
 ## Tree
 
@@ -79,7 +79,7 @@ Longer runs outside CI: `make convergence` runs every transient bench under seve
 | spice/ | column, decoder (typed out by `spice/decoder.py`), control, sense-enable delay, macro (typed out by `spice/zamline.py`), wire loads |
 | layout/ | Magic Tcl scripts of the bitcell, the column and its leaves |
 | benches/ | ngspice testbenches, and the read-access model's block decks in benches/model/ |
-| zamline/ | Python measurements, stimulus writer, read-access model, sizing search, crossings, shmoo, plots and layout pictures |
+| zamline/ | Python measurements, stimulus writer, read-access model, sizing search, crossings, shmoo, step-control check, run times, plots and layout pictures |
 | rtl/ | March C- controller and the real-number model of the macro |
 | tb/ | Icarus testbenches of the controller and the model, and their run script |
 | flow/ | OpenROAD flow script, configuration and SDC of the controller |

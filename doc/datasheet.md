@@ -27,7 +27,7 @@ clk_d is clk delayed by four inverters, each strong for the rising edge and weak
 
 On a write, wen rises with the word line and the write drivers pull one bit line of every column to ground for the rest of the high phase. On a read, sae rises after a four-stage chain from clk_d, gated by the latched read. The isolation PMOS cut the bit lines off as sae rises, the latch resolves, and the output latch takes the result while sae is high. The falling clk edge drops the word line, wen and sae together.
 
-The read word line is cut from the second stage of the same chain (wl_cut_n), so at ss it falls about as sae rises, and the split is then held on the bit lines. At tt the low bit line stops at 1.11 to 1.13 V instead of at ground (`signoff sim signoff/zamline.toml read --corner tt`, gear at 20 ps). Each sense amplifier also has a write cut-off PMOS in series with each isolation PMOS, on the column's write port. The control drives it with write_cut, the latched write enable gated by pre_b, so it is high from the end of precharge to the falling edge on writes only. The write drivers then never discharge s and sb, which carry about as much capacitance as a bit line, and s and sb are restored with the bit lines before every access.
+The read word line is cut from the second stage of the same chain (wl_cut_n), so at ss it falls about as sae rises, and the split is then held on the bit lines. At tt the low bit line stops at 1.11 to 1.14 V instead of at ground (`signoff sim signoff/zamline.toml read --corner tt`, as `make plots` runs it). Each sense amplifier also has a write cut-off PMOS in series with each isolation PMOS, on the column's write port. The control drives it with write_cut, the latched write enable gated by pre_b, so it is high from the end of precharge to the falling edge on writes only. The write drivers then never discharge s and sb, which carry about as much capacitance as a bit line, and s and sb are restored with the bit lines before every access.
 
 ![Read waveforms](read.png)
 
@@ -86,14 +86,14 @@ From the CI run of this tree (`make check`, which runs `signoff run` on the zaml
 | read_snm | at least 160 mV | 330 mV | 170 mV | sf, 1.62 V, 105 C | extracted bitcell |
 | read SNM mean - 4 sigma, 200 samples | at least 60 mV | 298 mV cold, 270 mV hot | 210 mV | sf, 1.62 V, 105 C | extracted bitcell |
 | write trip mean - 4 sigma, 200 samples | at least 150 mV | 331 mV cold, 306 mV hot | 156 mV | fs, 1.62 V, 105 C | extracted bitcell |
-| split | at least 100 mV | 225 mV | 125 mV | fs | extracted column, fifteen neighbours |
-| latch_split (project) | at least 66 mV | 70.2 mV | 4.2 mV | fs | extracted column |
+| split | at least 100 mV | 222 mV | 122 mV | fs | extracted column, fifteen neighbours |
+| latch_split (project) | at least 66 mV | 67.6 mV | 1.6 mV | fs | extracted column |
 | read_access | at most 4 ns | 1.90 ns | 2.10 ns | ss | schematic decoder, extracted column |
-| wl_delay (project) | at most 1.0 ns | 0.80 ns | 0.20 ns | ss | schematic decoder, extracted column |
-| power | at most 250 uW | 245.3 uW | 4.7 uW | tt, 1.8 V, 27 C | extracted column |
+| wl_delay (project) | at most 1.0 ns | 0.79 ns | 0.21 ns | ss | schematic decoder, extracted column |
+| power | at most 250 uW | 247.7 uW | 2.3 uW | tt, 1.8 V, 27 C | extracted column |
 | sense_offset (project) | sigma at most 15 mV | 10.9 mV | 4.1 mV | ss, 105 C, 50 samples | schematic sense amplifier |
-| hold_leakage (stretch) | at most 5 nA per bit | 4.09 nA | 0.91 nA | ff, 1.98 V, 105 C | extracted column |
-| model_access | within 15% | 1.1% | 13.9 points | tt | model against the extracted column |
+| hold_leakage (stretch) | at most 5 nA per bit | 4.14 nA | 0.86 nA | ff, 1.98 V, 105 C | extracted column |
+| model_access | within 15% | 0.45% | 14.6 points | tt | model against the extracted column |
 | model_split (project) | at least 100 mV | 318 mV | 218 mV | tt | model |
 | march_bench | 0 failures | 0 | | Icarus | real-number model |
 | march_reset | 0 unknown outputs | 0 | | Icarus | RTL |
@@ -106,17 +106,17 @@ From the CI run of this tree (`make check`, which runs `signoff run` on the zaml
 
 The split is taken at sae 10% of vdd at column 15, the farthest from the word-line drivers, on word 15. Read SNM sigma is 11.0 mV cold and 12.1 mV hot, and write trip sigma 27.1 mV cold and 28.3 mV hot. The sense-offset row simulates the sense amplifier alone from its schematic.
 
-Read path at each corner, from the read bench of the same run (column 15, word 15, gear at a 20 ps step). The latch split is s - sb at sae 10%, which lags the bit-line split through the isolation and write cut-off PMOS.
+Read path at each corner, from the read bench of the same run (column 15, word 15, trap at reltol 1e-4 and a 50 ps step). The latch split is s - sb at sae 10%, which lags the bit-line split through the isolation and write cut-off PMOS.
 
 | Corner | clk to word line (ns) | clk to sae (ns) | split (mV) | latch split (mV) | access (ns) |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.56 | 0.76 | 363 | 109 | 1.25 |
-| ss, 1.62 V, -40 C | 0.80 | 1.10 | 361 | 102 | 1.90 |
-| ff, 1.98 V, 105 C | 0.44 | 0.59 | 399 | 128 | 0.95 |
-| sf, 1.62 V, -40 C | 0.75 | 1.04 | 454 | 117 | 1.71 |
-| fs, 1.62 V, 105 C | 0.67 | 0.89 | 225 | 70 | 1.52 |
+| tt, 1.8 V, 27 C | 0.55 | 0.75 | 357 | 104 | 1.24 |
+| ss, 1.62 V, -40 C | 0.79 | 1.09 | 355 | 99 | 1.90 |
+| ff, 1.98 V, 105 C | 0.43 | 0.59 | 393 | 120 | 0.94 |
+| sf, 1.62 V, -40 C | 0.75 | 1.03 | 449 | 114 | 1.71 |
+| fs, 1.62 V, 105 C | 0.66 | 0.88 | 222 | 68 | 1.51 |
 
-The read bench also ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the timing bench at four worst points, in `doc/crossings.md` (`make crossings`). Every one of the 49 runs met its rows. The least split is 242 mV (fs, 1.62 V, 105 C), and the longest access (1.92 ns) and word-line delay (0.81 ns) are at ss, 1.62 V, -40 C, which are the conditions of the fs and ss sign-off corners.
+The read bench also ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the timing bench at its four worst points and at tt, sf and fs, in `doc/crossings.md` (`make crossings`, at the step control of this tree). Every one of the 52 runs met its rows. The split runs from 222 mV (fs, 1.62 V, 105 C) to 502 mV (sf, 1.98 V, -40 C), and the longest access (1.90 ns) and word-line delay (0.79 ns) are at ss, 1.62 V, -40 C, which are the conditions of the fs and ss sign-off corners. The least latch margin is 373 ps (ff, 1.98 V, -40 C). At tt and 1.8 V the split falls smoothly with temperature (383, 357 and 329 mV at -40, 27 and 105 C). The 542 mV at -40 C of the earlier table came from ngspice's default step control.
 
 ## Power
 
@@ -124,14 +124,14 @@ The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words hol
 
 | Block | Power (uW) |
 |---|---|
-| input latches | 23.7 |
-| control | 55.2 |
-| sense-enable delay | 28.5 |
-| decoder | 9.7 |
-| 16 columns | 128.1 |
-| total | 245.3 |
+| input latches | 24.0 |
+| control | 55.0 |
+| sense-enable delay | 28.6 |
+| decoder | 10.0 |
+| 16 columns | 130.0 |
+| total | 247.7 |
 
-The total meets the 250 uW row, and misses the plan's 225 uW budget by about 20 uW. The power bench runs at ngspice's default step control, which agrees with the tightest setting within 0.2% at ss, fs and tt. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.1 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
+The total meets the 250 uW row by 2.3 uW, and misses the plan's 225 uW budget by about 23 uW. The power bench runs trap at reltol 1e-4, which agrees with the tightest setting within 0.3% at ss, fs and tt, where ngspice's default reltol read 0.7% low. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.1 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
 
 ## Mismatch
 
@@ -141,7 +141,7 @@ The butterfly is the snm bench's at sf, 1.62 V, 105 C, the worst corner of the r
 
 ![Read SNM, write trip and sense offset over their mismatch samples](mismatch.png)
 
-The histograms hold every sample of the mismatch rows, from `signoff sim signoff/zamline.toml snm write sense` with the rows' own seeds, as `make plots` runs it. They give the same means and sigmas as the CI run: read SNM 342 and 318 mV mean with 11.0 and 12.1 mV sigma at sf, 1.62 V, -40 and 105 C; write trip 439 and 419 mV mean with 27.1 and 28.3 mV sigma at fs; sense offset 9.2 and 11.0 mV sigma at ss, -40 and 105 C. The dotted lines are the goals of 60 mV (read SNM) and 150 mV (write trip) for the mean less 4 sigma, which every sample also clears.
+The histograms hold every sample of the mismatch rows, from `signoff sim signoff/zamline.toml snm write sense` with the rows' own seeds, as `make plots` runs it. They give the same means and sigmas as the CI run: read SNM 342 and 318 mV mean with 11.0 and 12.1 mV sigma at sf, 1.62 V, -40 and 105 C; write trip 439 and 419 mV mean with 27.1 and 28.3 mV sigma at fs; sense offset 9.2 and 10.9 mV sigma at ss, -40 and 105 C (8.8 and 10.2 mV at sf). The dotted lines are the goals of 60 mV (read SNM) and 150 mV (write trip) for the mean less 4 sigma, which every sample also clears.
 
 ## Read-access model
 
@@ -155,11 +155,11 @@ The model reads access as t(clk to clk_d) + t(chain) + t(SA) + t(out), and the s
 | extracted column, word line up in 50 ps as precharge ends | C_bl, from the slope of the falling bit line from 0.3 to 0.5 V below vdd, once the word line has settled |
 | extracted column under the replayed pre_b, word line and sae | t(SA), sae to the latch deciding, and t(out), latch to dout, the slower of a 1 and a 0, and the latch split (s - sb at sae 10%) |
 
-The cell and bit-line blocks run for a 1 (read on blb) and a 0 (read on bl), and the model takes the smaller split. At tt, 1.8 V, 27 C the terms are 0.157 ns clock, 0.590 ns chain, 0.068 ns sense and 0.422 ns output, so 1.237 ns against 1.251 ns on the whole macro (1.1% short). On bl the cell draws 75 uA in the window (123 uA at the word line's peak) into 26.4 fF, so the split is 318 mV against 363 mV on the whole macro, and the latch split 102 mV against 109 mV. These figures are from the model's blocks on the netlists of `signoff sim signoff/zamline.toml model --corner tt`, and the CI run gives the rows.
+The cell and bit-line blocks run for a 1 (read on blb) and a 0 (read on bl), and the model takes the smaller split. At tt, 1.8 V, 27 C the terms are 0.157 ns clock, 0.590 ns chain, 0.068 ns sense and 0.422 ns output, so 1.237 ns against 1.243 ns on the whole macro (0.45% short). On bl the cell draws 75 uA in the window (123 uA at the word line's peak) into 26.4 fF, so the split is 318 mV against 357 mV on the whole macro, and the latch split 102 mV against 104 mV. These figures are from the model's blocks on the netlists of `signoff sim signoff/zamline.toml model --corner tt`, and the CI run gives the rows.
 
 ![Model access and split over process, supply and temperature, with the transistor runs](shmoo.png)
 
-`make shmoo` runs the blocks at every process, at 1.62, 1.8 and 1.98 V and -40, 27 and 105 C (45 runs, 40 core-minutes), and the table in `doc/shmoo.md` sets each point beside the read bench on the whole macro from `make crossings`. The model's access is 1.4 to 6.3% short at every point. Its split is under the transistors' at 43 of the 45 points, by up to 36% (tt, 1.8 V, -40 C: 349 against 542 mV), and over at tt and ss, 1.62 V, -40 C (390 against 346 mV and 340 against 320 mV). The transistor split's jump at tt, 1.8 V, -40 C (542 mV, against 347 mV at 27 C) has not been examined. The least model split is 189 mV and the least model latch split 67 mV, both at fs, 1.62 V, 105 C, where the transistors give 242 mV and 88 mV.
+`make shmoo` runs the blocks at every process, at 1.62, 1.8 and 1.98 V and -40, 27 and 105 C (45 runs, 24 core-minutes), and the table in `doc/shmoo.md` sets each point beside the read bench on the whole macro from `make crossings`, both at the step control of this tree. The model's access is 0.1 to 0.9% short at every point. Its split is under the transistors' at 41 of the 45 points, by up to 16% (ff, 1.8 V, 105 C: 288 against 344 mV), and over at three, by up to 21% (sf, 1.62 V, -40 C: 544 against 449 mV). The least model split is 189 mV and the least model latch split 67 mV, both at fs, 1.62 V, 105 C, where the transistors give 222 mV and 67.6 mV.
 
 ## Self-test
 
@@ -210,7 +210,7 @@ The March bench (`tb/march_tb.sv`) runs the controller against the model in 40 r
 
 In the reset runs the bench asserts rst for one cycle and drives dout with 5a5a from then until the third cycle after release. No read expects a word of mixed bits, so a compare left pending across the reset flags a word. A stuck dout bit fails every word, as a latch split below the offset does, and only the column map tells the two apart.
 
-At the 100 mV floor the latch sees 32 mV, under the 66 mV offset, so every word is expected to fail there. The macro itself keeps at least 70.2 mV at the latch (fs), which the latch_split row holds at 66 mV. The timing bench checks the setup and hold reports at 2.1 and 1.9 ns before and 0.9 and 1.1 ns after the edge, and that dout changes at the access delay. The reset test checks every output bit for X or Z after reset.
+At the 100 mV floor the latch sees 32 mV, under the 66 mV offset, so every word is expected to fail there. The macro itself keeps at least 67.6 mV at the latch (fs), which the latch_split row holds at 66 mV. The timing bench checks the setup and hold reports at 2.1 and 1.9 ns before and 0.9 and 1.1 ns after the edge, and that dout changes at the access delay. The reset test checks every output bit for X or Z after reset.
 
 `tb/run.sh` exits 1 when a bench reports failures. The sign-off configuration calls it with `--figure`, which exits 0 once the simulation has run and printed its figure, so that the row judges the figure and a planted fault fails the row rather than the run.
 
@@ -256,4 +256,4 @@ At 1.28 V the compare of dout closes, but the controller as a whole does not. Th
 
 ## Limits of this release
 
-The power row is met with 4.7 uW to spare, and the plan's 225 uW budget is not (see Power). The decoder, control, sense-enable delay and input latches are schematic, with estimated wire loads. The model's split is not a sign-off figure away from tt, where the split row on the whole macro holds at every corner.
+The power row is met with 2.3 uW to spare, and the plan's 225 uW budget is not (see Power). The decoder, control, sense-enable delay and input latches are schematic, with estimated wire loads. The model's split is not a sign-off figure away from tt, where the split row on the whole macro holds at every corner.
