@@ -128,7 +128,8 @@ crossings: $(VENV)/bin/python all
 
 .PHONY: convergence
 
-# Step control of every transient bench at ss and fs under tighter settings, outside CI.
+# Step control of every transient bench at ss, fs and its rows' own points under tighter settings,
+# outside CI.
 # The table is kept even when a run fails, and the target then fails.
 convergence: export PATH := $(abspath $(VENV))/bin:$(PATH)
 convergence: $(VENV)/bin/python all

@@ -14,7 +14,7 @@
 + v(xdut.xcore.xcol12.xol_qo)=0 v(xdut.xcore.xcol13.xol_qo)=0 v(xdut.xcore.xcol14.xol_qo)=0 v(xdut.xcore.xcol15.xol_qo)=0
 
 * 16 writes end at 330 ns; the current is taken once the idle macro has settled.
-* Trap at the print step agrees with the tightest setting within 0.2% at ss and fs.
+* Trap at the print step agrees with the tightest setting within 0.2% at ss, fs and ff.
 .options method=trap reltol=1e-3
 .tran 100p 600n
 .meas tran idle_current avg i(vdd) from=500n to=600n

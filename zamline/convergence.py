@@ -146,11 +146,13 @@ def write_config(benches):
         # A setting whose step exceeds the deck's print step runs at the print step, so several
         # names can stand for what the deck states.
         own = deck_setting(inlined(text, decks[bench].parent))
-        states[bench] = [name for name in settings_of(bench)
-                         if deck_setting(variant(text, SETTINGS[name], decks[bench].parent)) == own]
+        states[bench] = []
         for name in settings_of(bench):
+            deck_text = variant(text, SETTINGS[name], decks[bench].parent)
+            if deck_setting(deck_text) == own:
+                states[bench].append(name)
             deck = folder / f"{bench}_{name}.sp"
-            deck.write_text(variant(text, SETTINGS[name], decks[bench].parent))
+            deck.write_text(deck_text)
             lines += ["", "[[bench]]", f"name = {json.dumps(f'{bench}_{name}')}",
                       f"deck = {json.dumps(str(deck.relative_to(ROOT)))}", "minutes = 120"]
             if posts[bench]:
@@ -254,9 +256,8 @@ def report(benches, states, results):
                         verdict = verdict or f"{figure} off by {values[figure] - reference[figure]:+.4g}"
                 ok = ok and not verdict
                 total += seconds or 0.0
-                out.append(f"| {name} | {corner} | " + " | ".join(cells) +
-                           f" | {seconds:.0f} | {verdict or 'yes'} |" if seconds is not None else
-                           f"| {name} | {corner} | " + " | ".join(cells) + f" | none | {verdict or 'yes'} |")
+                spent = "none" if seconds is None else f"{seconds:.0f}"
+                out.append(f"| {name} | {corner} | " + " | ".join(cells) + f" | {spent} | {verdict or 'yes'} |")
             cost[name] = total
             if ok:
                 passing.append(name)
