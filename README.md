@@ -25,7 +25,7 @@ Zamline is a 16-word by 16-bit 6T SRAM line buffer for a CMOS image sensor, on S
 
 ## Results
 
-Figures from the CI run of this tree (`make check` on a clean clone with an empty HOME, see CI below). The bitcell and the column are drawn in Magic and extracted (capacitance only, with the word-line strap's resistance added between columns). Every whole-macro figure is on the extracted column driven by the schematic decoder, control, sense-enable delay and input latches. Every transient figure comes from a bench whose step control was chosen by `make convergence` (`doc/convergence.md`).
+Figures from the CI run of commit 1ce284d (`make check` on a clean clone with an empty HOME, see CI below). The bitcell and the column are drawn in Magic and extracted (capacitance only, with the word-line strap's resistance added between columns). Every whole-macro figure is on the extracted column driven by the schematic decoder, control, sense-enable delay and input latches. Every transient figure comes from a bench whose step control was chosen by `make convergence` (`doc/convergence.md`).
 
 | Row | Limit | Figure | Netlist |
 |---|---|---|---|
@@ -51,7 +51,7 @@ The hold bench only writes, so its output latches kept the state of the operatin
 
 ## CI
 
-The CI run of this tree took 2235 s wall on 8 cores, with 6 simulations at once. Its ngspice runs took 122.2 core-minutes, timed from each run's own log by `python3 -m zamline.runtimes build/signoff`, which `make check` prints: 114.1 in the zamline configuration, 8.0 in the column configuration and 0.1 in the bitcell configuration. `make crossings`, `make shmoo` and `make plots` ran beside it with two simulations each, so its runs are slower than alone. The five macro runs take 57.0 core-minutes (648 to 712 s each), the read bench 28.7 (five runs in each configuration, the sense-chain fault's five and the model's two), the 1,020 short runs of the snm, write and sense benches 19.5, the timing bench at ss and ff 7.2, hold 5.2 and power 3.7. pytest (83 s), the OpenROAD flow, the Icarus benches, DRC, LVS and extraction are not in that count. On a 2-core machine the simulations alone take about 61 minutes, so CI should finish there in about 70 minutes, within its 120-minute limit. The CI run before it, with nothing beside it and the read bench at gear and 20 ps, took 2132 s, and its logs give 125.7 core-minutes.
+The CI run of commit 1ce284d took 2235 s wall on 8 cores, with 6 simulations at once. Its ngspice runs took 122.2 core-minutes, timed from each run's own log by `python3 -m zamline.runtimes build/signoff`, which `make check` prints: 114.1 in the zamline configuration, 8.0 in the column configuration and 0.1 in the bitcell configuration. `make crossings`, `make shmoo` and `make plots` ran beside it with two simulations each, so its runs are slower than alone. The five macro runs take 57.0 core-minutes (648 to 712 s each), the read bench 28.7 (five runs in each configuration, the sense-chain fault's five and the model's two), the 1,020 short runs of the snm, write and sense benches 19.5, the timing bench at ss and ff 7.2, hold 5.2 and power 3.7. pytest (83 s), the OpenROAD flow, the Icarus benches, DRC, LVS and extraction are not in that count. On a 2-core machine the simulations alone take about 61 minutes, so CI should finish there in about 70 minutes, within its 120-minute limit. The CI run before it, with nothing beside it and the read bench at gear and 20 ps, took 2132 s, and its logs give 125.7 core-minutes.
 
 Every configuration sets KLU. The timing bench's two project rows run at ss and ff in CI, and `make crossings` runs them at tt, sf and fs.
 

@@ -76,7 +76,7 @@ The column stacks, from the bottom, the output latch, the sense amplifier with i
 
 ## Results
 
-From the CI run of this tree (`make check`, which runs `signoff run` on the zamline, bitcell and column configurations). The margin is the distance from the limit. Every transient bench runs at the step control that `make convergence` chose for it (`doc/convergence.md`).
+From the CI run of commit 1ce284d (`make check`, which runs `signoff run` on the zamline, bitcell and column configurations). The margin is the distance from the limit. Every transient bench runs at the step control that `make convergence` chose for it (`doc/convergence.md`).
 
 | Row | Limit | Figure | Margin | Where | Netlist |
 |---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The read bench also ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27
 
 ## Power
 
-The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words holding inverse checkerboards, so every write flips the cells it writes and every read toggles every dout bit. Each block has its own supply, and the figures are averaged over eight cycles after four warm-up cycles. They come from the power bench of the CI run of this tree.
+The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words holding inverse checkerboards, so every write flips the cells it writes and every read toggles every dout bit. Each block has its own supply, and the figures are averaged over eight cycles after four warm-up cycles. They come from the power bench of the CI run of commit 1ce284d.
 
 | Block | Power (uW) |
 |---|---|
