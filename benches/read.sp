@@ -17,7 +17,7 @@
 
 * CYCLES: write word 15, read it (1 on column 15), write its inverse, read it (0)
 * The run ends at the last falling edge, 6 ns after the 4 ns read access limit.
-* The isolation PMOS turn off early in the sae edge, so the split is taken at sae 10%.
+* The split is taken at sae 10%, before the tail conducts.
 .meas tran tclk1 when v(clk)='vdd/2' rise=2
 .meas tran tclk2 when v(clk)='vdd/2' rise=4
 .meas tran twl1 when v(xdut.xcore.wl15_15)='vdd/2' rise=2
@@ -37,8 +37,9 @@
 
 * FIGURES
 .meas tran split param='min(bl1 - blb1, blb2 - bl2) * 1000'
-* The sense latch sees s and sb, which lag the bit lines through the isolation and write cut-off PMOS.
+* The sense latch sees s and sb, which follow the bit lines through one pass PMOS a side.
 .meas tran latch_split param='min(s1 - sb1, sb2 - s2) * 1000'
+.meas tran transfer param='min((s1 - sb1) / (bl1 - blb1), (sb2 - s2) / (blb2 - bl2)) * 100'
 .meas tran access param='max(tout1 - tclk1, tout2 - tclk2) * 1e9'
 .meas tran wl_delay param='max(twl1 - tclk1, twl2 - tclk2) * 1e9'
 .meas tran sae_delay param='max(tsae1 - tclk1, tsae2 - tclk2) * 1e9'

@@ -16,8 +16,13 @@ rblb sourceblb blb 200
 vsae sourcesae 0 pulse(0 {vdd} 1.5n 150p 150p 2n 4n)
 rsae sourcesae sae 200
 
-xsa bl blb sae 0 s sb vdd 0 sense_amp
-xol s sb sae dout vdd 0 out_latch
+* ISOLATION
+* iso follows sae by two gates in the macro, about 60 ps.
+viso sourceiso 0 pulse(0 {vdd} 1.56n 150p 150p 2n 4n)
+riso sourceiso iso 200
+
+xsa bl blb sae iso s sb vdd 0 sense_amp
+xol s sb dout vdd 0 out_latch
 cdout dout 0 10f
 
 * Trap at a 20 ps print step agrees with the tightest setting at ss, fs and sf, where gear at

@@ -18,7 +18,7 @@
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xdut.xcore.wl0_15) v(xdut.xcore.wl15_15) v(xdut.xcore.wl5_15) v(xdut.xcore.wl10_15) v(xdut.xcore.wl6_15) v(xdut.xcore.wl9_15)
-+ v(xdut.xcore.wen) v(xdut.xcore.len) v(xdut.xcore.lenb)
++ v(xdut.xcore.wen) v(xdut.xcore.len) v(xdut.xcore.lenb) v(xdut.xcore.pre_b)
 
 .control
 run
@@ -30,5 +30,6 @@ let wlfar = (wlfar + v(xdut.xcore.wl10_15) + abs(wlfar - v(xdut.xcore.wl10_15)))
 let wlfar = (wlfar + v(xdut.xcore.wl6_15) + abs(wlfar - v(xdut.xcore.wl6_15))) / 2
 let wlfar = (wlfar + v(xdut.xcore.wl9_15) + abs(wlfar - v(xdut.xcore.wl9_15))) / 2
 wrdata margin.txt wlfar v(xdut.xcore.wen) v(xdut.xcore.len) v(xdut.xcore.lenb)
+wrdata write_enable.txt wlfar v(xdut.xcore.wen) v(xdut.xcore.pre_b)
 .endc
 .end

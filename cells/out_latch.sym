@@ -13,7 +13,6 @@ L 4 40 60 -40 60 {}
 L 4 -40 60 -40 -60 {}
 B 5 -62.5 -42.5 -57.5 -37.5 {name=s dir=in}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=sb dir=in}
-B 5 -62.5 17.5 -57.5 22.5 {name=sae dir=in}
 B 5 57.5 -2.5 62.5 2.5 {name=dout dir=out}
 B 5 -22.5 -82.5 -17.5 -77.5 {name=vdd dir=inout}
 B 5 17.5 77.5 22.5 82.5 {name=vss dir=inout}

@@ -8,32 +8,20 @@ T {Latch sense amplifier behind isolation PMOS, reset by precharge while sae is 
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=bl}
 C {iopin.sym} -300 -170 0 1 {name=p2 lab=blb}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=sae}
-C {ipin.sym} -300 -125 0 0 {name=p8 lab=write}
+C {ipin.sym} -300 -125 0 0 {name=p8 lab=iso}
 C {opin.sym} -300 -110 0 0 {name=p4 lab=s}
 C {opin.sym} -300 -80 0 0 {name=p5 lab=sb}
 C {iopin.sym} -300 -50 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -300 -20 0 1 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MWRL L=0.15 W=1.0 nf=1 mult=1 ad="'1.0*0.29'" pd="'2*(1.0+0.29)'" as="'1.0*0.29'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l29 lab=bl}
-C {lab_pin.sym} -20 -200 0 0 {name=l30 lab=write}
-C {lab_pin.sym} 20 -170 0 1 {name=l31 lab=bl_inner}
-C {lab_pin.sym} 20 -200 0 1 {name=l32 lab=vdd}
-T {off through a whole write cycle, so the write driver never discharges s and sb} 60 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MWRR L=0.15 W=1.0 nf=1 mult=1 ad="'1.0*0.29'" pd="'2*(1.0+0.29)'" as="'1.0*0.29'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 1 {name=l33 lab=blb}
-C {lab_pin.sym} 580 -200 0 0 {name=l34 lab=write}
-C {lab_pin.sym} 620 -170 0 1 {name=l35 lab=blb_inner}
-C {lab_pin.sym} 620 -200 0 1 {name=l36 lab=vdd}
-T {mirror of MWRL} 660 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MISOL L=0.15 W=1.0 nf=1 mult=1 ad="'1.0*0.29'" pd="'2*(1.0+0.29)'" as="'1.0*0.29'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=bl_inner}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sae}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MISOL L=0.15 W=1.5 nf=1 mult=1 ad="'1.5*0.29'" pd="'2*(1.5+0.29)'" as="'1.5*0.29'" ps="'2*(1.5+0.29)'" nrd="'0.29/1.5'" nrs="'0.29/1.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=bl}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iso}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {small, so its charge injection at sae and its load on s stay low; s settles to bl well inside precharge} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MISOR L=0.15 W=1.0 nf=1 mult=1 ad="'1.0*0.29'" pd="'2*(1.0+0.29)'" as="'1.0*0.29'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=blb_inner}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=sae}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MISOR L=0.15 W=1.5 nf=1 mult=1 ad="'1.5*0.29'" pd="'2*(1.5+0.29)'" as="'1.5*0.29'" ps="'2*(1.5+0.29)'" nrd="'0.29/1.5'" nrs="'0.29/1.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=blb}
+C {lab_pin.sym} 580 0 0 0 {name=l6 lab=iso}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=sb}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
 T {mirror of MISOL} 660 -10 0 0 0.2 0.2 {}

@@ -14,7 +14,7 @@ L 4 -40 60 -40 -60 {}
 B 5 -62.5 -42.5 -57.5 -37.5 {name=bl dir=inout}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=blb dir=inout}
 B 5 -62.5 17.5 -57.5 22.5 {name=sae dir=in}
-B 5 -62.5 37.5 -57.5 42.5 {name=write dir=in}
+B 5 -62.5 37.5 -57.5 42.5 {name=iso dir=in}
 B 5 57.5 -42.5 62.5 -37.5 {name=s dir=out}
 B 5 57.5 -22.5 62.5 -17.5 {name=sb dir=out}
 B 5 -22.5 -82.5 -17.5 -77.5 {name=vdd dir=inout}

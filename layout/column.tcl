@@ -2,7 +2,7 @@
 set width 2.43
 set rows 16
 set h_cell 3.2
-set x_db 0.9                   ;# metal4 data lines, clear of the vdd strap
+set x_db 0.9                   ;# metal4 data lines, clear of the supply straps
 set x_d 1.6
 
 proc unit {value} {
@@ -17,6 +17,11 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc square {layer x y half_x half_y} {
     rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+proc mirror {x} {
+    global width
+    return [expr {$width - $x}]
 }
 
 proc place {cell y {orientation ""}} {
@@ -71,7 +76,7 @@ set y_label(pre_b) [label_y precharge pre_b]
 set y_label(precharge_vdd) [label_y precharge vdd]
 set y_label(wen) [label_y write_driver wen]
 set y_label(sae) [label_y sense_amp sae]
-set y_label(write) [label_y sense_amp write]
+set y_label(iso) [label_y sense_amp iso]
 set y_label(sense_vdd) [label_y sense_amp vdd]
 cellname rename (UNNAMED) column
 load column
@@ -94,30 +99,38 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 place precharge $y_precharge
 
-# VDD STRAP
-# The array rails, the precharge, the sense amplifier and the output latch's metal3 strap are
-# joined by one metal4 line along the left edge, which merges with the mirrored neighbour's.
-set x_strap 0.165
+# SUPPLY STRAPS
+# vdd feeds the array and the precharge, vdd_sa the sense amplifier and the output latch. Both run
+# as metal4 lines along the two side edges, so that bl and blb lie under the same metal, and each
+# merges with the mirrored neighbour's. The lines are cut in the write driver, which has no vdd.
+set x_strap 0.2                 ;# keeps via3 0.2 um from the mirrored neighbour's
 set x_stack 0.74                ;# between bl and vss on metal2
-rect metal4 0 0 0.33 $height
+set y_cut [expr {$y_driver + $h(write_driver) / 2.0}]
+foreach x [list 0 [mirror 0.33]] {
+    rect metal4 $x 0 [expr {$x + 0.33}] [expr {$y_cut - 0.2}]
+    rect metal4 $x [expr {$y_cut + 0.2}] [expr {$x + 0.33}] $height
+}
 set supplies {}
 for {set pair 0} {$pair < $rows / 2} {incr pair} {
     lappend supplies [expr {$y_array + (2 * $pair + 1) * $h_cell}]
 }
 lappend supplies [expr {$y_precharge + $y_label(precharge_vdd)}]
 foreach y $supplies {
-    via1 $x_stack $y
-    via2 $x_stack $y
-    rect metal3 [expr {$x_strap - 0.2}] [expr {$y - 0.3}] [expr {$x_stack + 0.2}] [expr {$y + 0.3}]
-    via3 $x_strap $y
+    foreach x_via [list $x_stack [mirror $x_stack]] x_line [list $x_strap [mirror $x_strap]] {
+        via1 $x_via $y
+        via2 $x_via $y
+        rect metal3 [expr {min($x_line, $x_via) - 0.2}] [expr {$y - 0.3}] [expr {max($x_line, $x_via) + 0.2}] [expr {$y + 0.3}]
+        via3 $x_line $y
+    }
 }
 
-# The sense amplifier's rail has no metal2 above it at the left edge.
+# The sense amplifier's rail has no metal2 above it at either edge.
 set y [expr {$y_sense + $y_label(sense_vdd)}]
-via1 0.2 $y
-via2 0.2 $y
-via3 $x_strap $y
-
+foreach x_via [list 0.26 [mirror 0.26]] x_line [list $x_strap [mirror $x_strap]] {
+    via1 $x_via $y
+    via2 $x_via $y
+    via3 $x_line $y
+}
 
 # WRITE DATA
 # d and db leave the write driver on metal2 and go down to the bottom edge on metal4.
@@ -143,9 +156,10 @@ lappend ports \
     d metal4 $x_d 0.3 \
     db metal4 $x_db 0.3 \
     sae metal3 [expr {$width / 2.0}] [expr {$y_sense + $y_label(sae)}] \
-    write metal3 [expr {$width / 2.0}] [expr {$y_sense + $y_label(write)}] \
+    iso metal3 [expr {$width / 2.0}] [expr {$y_sense + $y_label(iso)}] \
     dout metal2 1.215 0.3 \
-    vdd metal4 $x_strap [expr {$height / 2.0}] \
+    vdd metal4 $x_strap [expr {$y_array + $rows * $h_cell / 2.0}] \
+    vdd_sa metal4 $x_strap [expr {$y_sense / 2.0}] \
     vss metal2 [expr {$width / 2.0}] [expr {$y_array + 1.6}]
 # Each label sits on a piece of its own metal drawn here, over the leaf's line.
 set index 1

@@ -1,7 +1,7 @@
 # PITCH AND SIZES (um)
 set width 2.43
 set center [expr {$width / 2.0}]
-set w_iso 1.0
+set w_iso 1.5
 set w_up 1.0
 set w_in 2.0
 set l_in 0.30
@@ -63,7 +63,7 @@ proc m2_m3 {x y} {
 
 # A pair of pass PMOS, mirrored, with their gate bar strapped to a metal3 line across the cell
 proc pass_pair {y_row y_bar} {
-    global x_bl x_iso_gate x_iso_drain x_sae w_iso width
+    global x_bl x_iso_gate x_iso_drain x_strap w_iso width
     set y_top [expr {$y_row + $w_iso}]
     both pdiff [expr {$x_bl - 0.125}] $y_row [expr {$x_iso_drain + 0.145}] $y_top
     both poly $x_iso_gate [expr {$y_row - 0.13}] [expr {$x_iso_gate + 0.15}] [expr {$y_bar + 0.165}]
@@ -72,7 +72,7 @@ proc pass_pair {y_row y_bar} {
         diff_contact pdiffc [mirror $x] $y_row $y_top
     }
     rect poly $x_iso_gate [expr {$y_bar - 0.165}] [mirror $x_iso_gate] [expr {$y_bar + 0.165}]
-    foreach x [list $x_sae [mirror $x_sae]] {
+    foreach x [list $x_strap [mirror $x_strap]] {
         poly_contact $x $y_bar
         li_m1 $x $y_bar
         m1_m2 $x $y_bar
@@ -88,7 +88,7 @@ drc off
 
 # X PLAN
 set x_bl 0.26                  ;# bit-line track, s below the isolation devices
-set x_sae 0.70                 ;# sae strap, continued into the output latch
+set x_strap 0.70               ;# gate straps, from metal1 up to the metal3 lines
 set x_iso_gate 0.42
 set x_iso_drain 0.71
 set x_up_gate 0.925
@@ -107,10 +107,8 @@ set y_cross_high [expr {$y_cross_low + 0.42}]
 set y_up [expr {$y_cross_high + 0.355}]
 set y_vdd [expr {$y_up + $w_up + 0.45}]
 set y_iso [expr {$y_vdd + 0.4}]
-set y_sae [expr {$y_iso + $w_iso + 0.36}]
-set y_write [expr {$y_sae + 0.52}]
-set y_write_bar [expr {$y_write + $w_iso + 0.36}]
-set height [expr {$y_write_bar + 0.6}]
+set y_iso_bar [expr {$y_iso + $w_iso + 0.36}]
+set height [expr {$y_iso_bar + 0.6}]
 
 # SUBSTRATE TAP AND VSS RAIL
 rect metal1 0 0 $width $y_rail
@@ -134,12 +132,14 @@ foreach x [list $x_tail_source [mirror $x_tail_source]] {
 }
 diff_contact ndiffc $center $y_tail $y_top
 
-# sae from the strap down to the tail gate
+# sae line across the cell, on the tail gate
 li_m1 $center $y_tail_bar
-rect metal1 [expr {$x_sae - 0.13}] [expr {$y_tail_bar - 0.16}] [expr {[mirror $x_sae] + 0.13}] [expr {$y_tail_bar + 0.16}]
-foreach x [list $x_sae [mirror $x_sae]] {
+rect metal1 [expr {$x_strap - 0.13}] [expr {$y_tail_bar - 0.16}] [expr {[mirror $x_strap] + 0.13}] [expr {$y_tail_bar + 0.16}]
+foreach x [list $x_strap [mirror $x_strap]] {
     m1_m2 $x $y_tail_bar
+    m2_m3 $x $y_tail_bar
 }
+rect metal3 0 [expr {$y_tail_bar - 0.2}] $width [expr {$y_tail_bar + 0.2}]
 
 # INPUT PAIR, one diffusion with the tail in the middle
 set y_top [expr {$y_pair + $w_in}]
@@ -150,8 +150,15 @@ diff_contact ndiffc [mirror $x_in_source] $y_pair $y_top
 diff_contact ndiffc $center $y_pair $y_top
 rect locali [expr {$center - 0.085}] [expr {$y_tail + $w_tail}] [expr {$center + 0.085}] $y_pair
 
-# Dummy poly beside both ends of the pair, so each input gate sees the same poly neighbourhood
-both poly [expr {$x_in_source - 0.145 - 0.075 - 0.15}] [expr {$y_pair - 0.13}] [expr {$x_in_source - 0.145 - 0.075}] [expr {$y_top + 0.13}]
+# Dummy poly beside both ends of the pair, so each input gate sees the same poly neighbourhood.
+# The stripes run down beside the tail to a contact on its source li, which holds them at vss.
+set x_dummy [expr {$x_in_source - 0.145 - 0.075 - 0.075}]
+set y_dummy [expr {$y_tail - 0.07}]
+both poly [expr {$x_dummy - 0.075}] [expr {$y_dummy - 0.165}] [expr {$x_dummy + 0.075}] [expr {$y_top + 0.13}]
+foreach x [list $x_dummy [mirror $x_dummy]] {
+    poly_contact $x $y_dummy
+}
+both locali [expr {$x_dummy - 0.085}] [expr {$y_dummy - 0.085}] $x_tail_source [expr {$y_dummy + 0.085}]
 
 # s to its bottom track
 set y [expr {$y_pair + $w_in / 2.0}]
@@ -196,44 +203,29 @@ rect locali [expr {$center - 0.235}] [expr {$y_vdd - 0.105}] [expr {$center + 0.
 square mcon $center $y_vdd 0.085 0.085
 
 # ISOLATION DEVICES
-pass_pair $y_iso $y_sae
+pass_pair $y_iso $y_iso_bar
 
-# sae bar down to the tail
-foreach x [list $x_sae [mirror $x_sae]] {
-    rect metal2 [expr {$x - 0.07}] $y_tail_bar [expr {$x + 0.07}] $y_sae
-}
-rect metal2 [expr {$x_sae - 0.07}] 0 [expr {$x_sae + 0.07}] $y_tail_bar
-
-# WRITE CUT-OFF DEVICES
-# In series with the isolation devices and off through a write cycle. The inner node runs down
-# in li at the outer contact column, and the bit line comes in at the inner contact.
+# Bit lines from the top edge to the outer contacts
+set y [expr {$y_iso + $w_iso / 2.0}]
 foreach x [list [expr {$x_bl + 0.02}] [mirror [expr {$x_bl + 0.02}]]] {
-    rect locali [expr {$x - 0.085}] [expr {$y_iso + $w_iso}] [expr {$x + 0.085}] $y_write
+    li_m1 $x $y
+    m1_m2 $x $y
 }
-pass_pair $y_write $y_write_bar
-
-# Bit lines from the top edge, over to the inner contacts
-set y [expr {$y_write + $w_iso / 2.0}]
-foreach x [list $x_bl [mirror $x_bl]] xc [list $x_iso_drain [mirror $x_iso_drain]] {
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $height
-    rect metal2 [expr {min($x, $xc) - 0.13}] [expr {$y - 0.16}] [expr {max($x, $xc) + 0.13}] [expr {$y + 0.16}]
-    li_m1 $xc $y
-    m1_m2 $xc $y
-}
+both metal2 [expr {$x_bl - 0.13}] [expr {$y - 0.16}] [expr {$x_bl + 0.13}] $height
 
 # vss through the middle, as in the array
 rect metal2 [expr {$center - 0.13}] 0 [expr {$center + 0.13}] $height
 m1_m2 $center 0.15
 
 # N-WELL
-rect nwell -0.1 [expr {$y_up - 0.3}] [expr {$width + 0.1}] [expr {$y_write + $w_iso + 0.2}]
+rect nwell -0.1 [expr {$y_up - 0.3}] [expr {$width + 0.1}] [expr {$y_iso + $w_iso + 0.2}]
 
 # PORTS
 set ports [list \
     bl metal2 $x_bl [expr {$height - 0.2}] \
     blb metal2 [mirror $x_bl] [expr {$height - 0.2}] \
-    sae metal3 $center $y_sae \
-    write metal3 $center $y_write_bar \
+    sae metal3 $center $y_tail_bar \
+    iso metal3 $center $y_iso_bar \
     s metal2 $x_bl 0.3 \
     sb metal2 [mirror $x_bl] 0.3 \
     vdd metal1 0.4 $y_vdd \

@@ -1,5 +1,5 @@
 
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen d db sae write dout vdd vss
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen d db sae iso dout vdd vdd_sa vss
 
 * ARRAY
 xcell0 bl blb wl0 q0 qb0 vdd vss bitcell
@@ -22,6 +22,6 @@ xcell15 bl blb wl15 q15 qb15 vdd vss bitcell
 * PERIPHERY
 xpre bl blb pre_b vdd precharge
 xwd bl blb wen d db vss write_driver
-xsa bl blb sae write s sb vdd vss sense_amp
-xol s sb sae dout vdd vss out_latch
+xsa bl blb sae iso s sb vdd_sa vss sense_amp
+xol s sb dout vdd_sa vss out_latch
 .ends column

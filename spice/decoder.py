@@ -8,7 +8,7 @@ SIZES = {
     "pre_nand": "wn=0.84 wp=0.84 lnmos=0.15 lpmos=0.18",
     "pre_inv": "wn=0.84 wp=1.68 lnmos=0.15 lpmos=0.18",
     "row_nand": "wn=1.26 wp=1.1 lnmos=0.15 lpmos=0.18",
-    "driver": "wn=1.0 wp=2.6 lnmos=0.15 lpmos=0.18",
+    "driver": "wn=2.4 wp=2.6 lnmos=0.15 lpmos=0.18",
 }
 
 
@@ -26,9 +26,11 @@ def main(path, sizes=SIZES):
     out += ["", "* ROWS",
             "* wl_en is at the top of each NAND3 stack, since it arrives last. The NAND3 drives the",
             "* driver gate through 10 um of row wire. The driver's 2.6 um pull-up lifts 32 access gates",
-            "* and 38 um of word line, and its 1.0 um pull-down brings the word line down ahead of",
-            "* precharge. Pull-ups are 0.18 um long, because the 16 idle drivers leaked 3.2 uA at",
-            "* ff 105 C with 0.15 um ones."]
+            "* and 38 um of word line. Its 2.4 um pull-down drops a read word line quickly on the cut:",
+            "* with 1.0 um the far word line took about 0.2 ns to fall at sf, the low bit line reached",
+            "* 0.79 V, and s and sb, which cannot follow a bit line below about 1.2 V there through",
+            "* their pass PMOS, saw 53% of the split. Pull-ups are 0.18 um long, because the 16 idle",
+            "* drivers leaked 3.2 uA at ff 105 C with 0.15 um ones."]
     for k in range(16):
         out.append(f"xrownand{k} wl_en low{k % 4} high{k // 4} row{k} vdd vss nand3 {sizes['row_nand']}")
         out.append(f"xwirerow{k} row{k} vss wire_row")

@@ -12,8 +12,8 @@ STRAP_LENGTH_UM = 2.43    # column pitch along the word line
 STRAP_WIDTH_UM = 0.23     # strap width in the bitcell
 STRAP_OHMS = STRAP_SHEET_OHMS * STRAP_LENGTH_UM / STRAP_WIDTH_UM
 
-SUPPLIES = ["vdd_latch", "vdd_control", "vdd_sense", "vdd_decoder", "vdd_column"]
-# Control lines across the columns that the column's layout does not hold: pre_b, wen and sae are
+SUPPLIES = ["vdd_latch", "vdd_control", "vdd_chain", "vdd_decoder", "vdd_array", "vdd_sense"]
+# Control lines across the columns that the column's layout does not hold: pre_b, wen, sae and iso are
 # drawn across each column and come with its extraction; the input-latch enables run outside it.
 SPANNED = ["len", "lenb"]
 
@@ -45,8 +45,8 @@ def core():
         out.append(f"xld{bit} din{bit} len lenb d{bit} db{bit} vdd_latch vss dlatch")
 
     out += ["", "* CLOCKS AND ENABLES",
-            "xctl clk we_l clk_d wl_cut_n pre_b wl_en wen write_cut len lenb vdd_control vss control",
-            "xsae clk clk_d we_lb wl_cut_n sae_n sae vdd_sense vss sae_delay"]
+            "xctl clk we_l clk_d wl_cut_n pre_b wl_en wen write_n len lenb vdd_control vss control",
+            "xsae clk clk_d we_lb write_n wl_cut_n sae_n sae iso vdd_chain vss sae_delay"]
 
     out += ["", "* ROW DECODER",
             "xdec la0 la0b la1 la1b la2 la2b la3 la3b wl_en",
@@ -56,7 +56,7 @@ def core():
     for column in range(BITS):
         lines = " ".join(word_line(row, column) for row in range(WORDS))
         out.append(f"xcol{column} {lines}")
-        out.append(f"+ pre_b wen d{column} db{column} sae write_cut dout{column} vdd_column vss column")
+        out.append(f"+ pre_b wen d{column} db{column} sae iso dout{column} vdd_array vdd_sense vss column")
 
     out += ["", "* WORD-LINE STRAP BETWEEN COLUMNS",
             f"* metal1, {STRAP_SHEET_OHMS} ohm per square, {STRAP_LENGTH_UM} um long and {STRAP_WIDTH_UM} um wide"

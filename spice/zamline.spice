@@ -9,7 +9,7 @@
 .subckt zamline_core clk we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdd_latch vdd_control vdd_sense vdd_decoder vdd_column vss
++ vdd_latch vdd_control vdd_chain vdd_decoder vdd_array vdd_sense vss
 
 * INPUT LATCHES
 xlwe we len lenb we_l we_lb vdd_latch vss dlatch
@@ -35,8 +35,8 @@ xld14 din14 len lenb d14 db14 vdd_latch vss dlatch
 xld15 din15 len lenb d15 db15 vdd_latch vss dlatch
 
 * CLOCKS AND ENABLES
-xctl clk we_l clk_d wl_cut_n pre_b wl_en wen write_cut len lenb vdd_control vss control
-xsae clk clk_d we_lb wl_cut_n sae_n sae vdd_sense vss sae_delay
+xctl clk we_l clk_d wl_cut_n pre_b wl_en wen write_n len lenb vdd_control vss control
+xsae clk clk_d we_lb write_n wl_cut_n sae_n sae iso vdd_chain vss sae_delay
 
 * ROW DECODER
 xdec la0 la0b la1 la1b la2 la2b la3 la3b wl_en
@@ -45,37 +45,37 @@ xdec la0 la0b la1 la1b la2 la2b la3 la3b wl_en
 * COLUMNS
 * Column 0 abuts the word-line drivers, column 15 is the farthest.
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d0 db0 sae write_cut dout0 vdd_column vss column
++ pre_b wen d0 db0 sae iso dout0 vdd_array vdd_sense vss column
 xcol1 wl0_1 wl1_1 wl2_1 wl3_1 wl4_1 wl5_1 wl6_1 wl7_1 wl8_1 wl9_1 wl10_1 wl11_1 wl12_1 wl13_1 wl14_1 wl15_1
-+ pre_b wen d1 db1 sae write_cut dout1 vdd_column vss column
++ pre_b wen d1 db1 sae iso dout1 vdd_array vdd_sense vss column
 xcol2 wl0_2 wl1_2 wl2_2 wl3_2 wl4_2 wl5_2 wl6_2 wl7_2 wl8_2 wl9_2 wl10_2 wl11_2 wl12_2 wl13_2 wl14_2 wl15_2
-+ pre_b wen d2 db2 sae write_cut dout2 vdd_column vss column
++ pre_b wen d2 db2 sae iso dout2 vdd_array vdd_sense vss column
 xcol3 wl0_3 wl1_3 wl2_3 wl3_3 wl4_3 wl5_3 wl6_3 wl7_3 wl8_3 wl9_3 wl10_3 wl11_3 wl12_3 wl13_3 wl14_3 wl15_3
-+ pre_b wen d3 db3 sae write_cut dout3 vdd_column vss column
++ pre_b wen d3 db3 sae iso dout3 vdd_array vdd_sense vss column
 xcol4 wl0_4 wl1_4 wl2_4 wl3_4 wl4_4 wl5_4 wl6_4 wl7_4 wl8_4 wl9_4 wl10_4 wl11_4 wl12_4 wl13_4 wl14_4 wl15_4
-+ pre_b wen d4 db4 sae write_cut dout4 vdd_column vss column
++ pre_b wen d4 db4 sae iso dout4 vdd_array vdd_sense vss column
 xcol5 wl0_5 wl1_5 wl2_5 wl3_5 wl4_5 wl5_5 wl6_5 wl7_5 wl8_5 wl9_5 wl10_5 wl11_5 wl12_5 wl13_5 wl14_5 wl15_5
-+ pre_b wen d5 db5 sae write_cut dout5 vdd_column vss column
++ pre_b wen d5 db5 sae iso dout5 vdd_array vdd_sense vss column
 xcol6 wl0_6 wl1_6 wl2_6 wl3_6 wl4_6 wl5_6 wl6_6 wl7_6 wl8_6 wl9_6 wl10_6 wl11_6 wl12_6 wl13_6 wl14_6 wl15_6
-+ pre_b wen d6 db6 sae write_cut dout6 vdd_column vss column
++ pre_b wen d6 db6 sae iso dout6 vdd_array vdd_sense vss column
 xcol7 wl0_7 wl1_7 wl2_7 wl3_7 wl4_7 wl5_7 wl6_7 wl7_7 wl8_7 wl9_7 wl10_7 wl11_7 wl12_7 wl13_7 wl14_7 wl15_7
-+ pre_b wen d7 db7 sae write_cut dout7 vdd_column vss column
++ pre_b wen d7 db7 sae iso dout7 vdd_array vdd_sense vss column
 xcol8 wl0_8 wl1_8 wl2_8 wl3_8 wl4_8 wl5_8 wl6_8 wl7_8 wl8_8 wl9_8 wl10_8 wl11_8 wl12_8 wl13_8 wl14_8 wl15_8
-+ pre_b wen d8 db8 sae write_cut dout8 vdd_column vss column
++ pre_b wen d8 db8 sae iso dout8 vdd_array vdd_sense vss column
 xcol9 wl0_9 wl1_9 wl2_9 wl3_9 wl4_9 wl5_9 wl6_9 wl7_9 wl8_9 wl9_9 wl10_9 wl11_9 wl12_9 wl13_9 wl14_9 wl15_9
-+ pre_b wen d9 db9 sae write_cut dout9 vdd_column vss column
++ pre_b wen d9 db9 sae iso dout9 vdd_array vdd_sense vss column
 xcol10 wl0_10 wl1_10 wl2_10 wl3_10 wl4_10 wl5_10 wl6_10 wl7_10 wl8_10 wl9_10 wl10_10 wl11_10 wl12_10 wl13_10 wl14_10 wl15_10
-+ pre_b wen d10 db10 sae write_cut dout10 vdd_column vss column
++ pre_b wen d10 db10 sae iso dout10 vdd_array vdd_sense vss column
 xcol11 wl0_11 wl1_11 wl2_11 wl3_11 wl4_11 wl5_11 wl6_11 wl7_11 wl8_11 wl9_11 wl10_11 wl11_11 wl12_11 wl13_11 wl14_11 wl15_11
-+ pre_b wen d11 db11 sae write_cut dout11 vdd_column vss column
++ pre_b wen d11 db11 sae iso dout11 vdd_array vdd_sense vss column
 xcol12 wl0_12 wl1_12 wl2_12 wl3_12 wl4_12 wl5_12 wl6_12 wl7_12 wl8_12 wl9_12 wl10_12 wl11_12 wl12_12 wl13_12 wl14_12 wl15_12
-+ pre_b wen d12 db12 sae write_cut dout12 vdd_column vss column
++ pre_b wen d12 db12 sae iso dout12 vdd_array vdd_sense vss column
 xcol13 wl0_13 wl1_13 wl2_13 wl3_13 wl4_13 wl5_13 wl6_13 wl7_13 wl8_13 wl9_13 wl10_13 wl11_13 wl12_13 wl13_13 wl14_13 wl15_13
-+ pre_b wen d13 db13 sae write_cut dout13 vdd_column vss column
++ pre_b wen d13 db13 sae iso dout13 vdd_array vdd_sense vss column
 xcol14 wl0_14 wl1_14 wl2_14 wl3_14 wl4_14 wl5_14 wl6_14 wl7_14 wl8_14 wl9_14 wl10_14 wl11_14 wl12_14 wl13_14 wl14_14 wl15_14
-+ pre_b wen d14 db14 sae write_cut dout14 vdd_column vss column
++ pre_b wen d14 db14 sae iso dout14 vdd_array vdd_sense vss column
 xcol15 wl0_15 wl1_15 wl2_15 wl3_15 wl4_15 wl5_15 wl6_15 wl7_15 wl8_15 wl9_15 wl10_15 wl11_15 wl12_15 wl13_15 wl14_15 wl15_15
-+ pre_b wen d15 db15 sae write_cut dout15 vdd_column vss column
++ pre_b wen d15 db15 sae iso dout15 vdd_array vdd_sense vss column
 
 * WORD-LINE STRAP BETWEEN COLUMNS
 * metal1, 0.125 ohm per square, 2.43 um long and 0.23 um wide a column: 1.32 ohm
@@ -362,5 +362,5 @@ xwlenb15 lenb vss wire_column_span
 xcore clk we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdd vdd vdd vdd vdd vss zamline_core
++ vdd vdd vdd vdd vdd vdd vss zamline_core
 .ends

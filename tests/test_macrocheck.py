@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from zamline.macrocheck import bit_errors, latch_margins, main
+from zamline.macrocheck import bit_errors, latch_margins, main, write_enable_timing
 from zamline.sequence import expected_reads, falling_edge, inverse, macro_cycles, rising_edge
 from zamline.snm import MeasurementError
 
@@ -251,3 +251,45 @@ def test_damaged_input_fails(tmp_path, name, damage):
     with pytest.raises(SystemExit) as failure:
         run(tmp_path)
     assert str(failure.value.code).startswith("Error:")
+
+
+# WRITE ENABLE AGAINST PRECHARGE
+def write_enable_waveform(precharge_off=0.10 * NS, wen_rise=0.25 * NS, word_line_rise=0.55 * NS, overrides=None):
+    """Time, far word line, wen and pre_b for the macro sequence.
+
+    Offsets are from each rising edge: pre_b crosses 90% of vdd at `precharge_off`, wen 10% at
+    `wen_rise` on writes, and the word line 50% at `word_line_rise`. Edges are 100 ps from 0 to vdd.
+    """
+    word_line, wen, precharge_b = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, cycle in enumerate(CYCLES):
+        rise, fall = rising_edge(index), falling_edge(index)
+        pre_at, wen_at, line_at = (overrides or {}).get(index, (precharge_off, wen_rise, word_line_rise))
+        precharge_b += [(rise + pre_at - 90 * PS, 0.0), (rise + pre_at + 10 * PS, VDD), (fall + 1 * NS, VDD), (fall + 1.1 * NS, 0.0)]
+        word_line += [(rise + line_at - 50 * PS, 0.0), (rise + line_at + 50 * PS, VDD), (fall, VDD), (fall + 0.1 * NS, 0.0)]
+        if cycle.we:
+            wen += [(rise + wen_at - 10 * PS, 0.0), (rise + wen_at + 90 * PS, VDD), (fall, VDD), (fall + 0.1 * NS, 0.0)]
+    stop = falling_edge(len(CYCLES) - 1) + 5 * NS
+    signals = (word_line, wen, precharge_b)
+    for signal in signals:
+        signal.append((stop, signal[-1][1]))
+    grid = np.unique([time for signal in signals for time, _ in signal])
+    return (grid, *(pwl(signal, grid) for signal in signals))
+
+
+def test_precharge_gap_and_wen_lead():
+    gap, lead = write_enable_timing(*write_enable_waveform(), CYCLES, VDD)
+    assert gap == pytest.approx(150 * PS, abs=1 * PS)
+    assert lead == pytest.approx(260 * PS, abs=1 * PS)
+
+
+def test_precharge_gap_takes_the_least_write():
+    first_write = next(index for index, cycle in enumerate(CYCLES) if cycle.we)
+    waveform = write_enable_waveform(overrides={first_write: (0.30 * NS, 0.25 * NS, 0.55 * NS)})
+    gap, _ = write_enable_timing(*waveform, CYCLES, VDD)
+    assert gap == pytest.approx(-50 * PS, abs=1 * PS)
+
+
+def test_wen_that_never_rises_fails():
+    time, word_line, wen, precharge_b = write_enable_waveform()
+    with pytest.raises(MeasurementError, match="wen does not rise"):
+        write_enable_timing(time, word_line, np.zeros_like(wen), precharge_b, CYCLES, VDD)

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -142,3 +145,14 @@ def test_sense_enable_that_never_falls_fails():
     waves["v(sae)"] = np.where(waves["time"] > 1.6e-9, VDD, 0.0)
     with pytest.raises(measurement.MeasurementError, match="never completes"):
         measure(waves)
+
+
+def test_sense_bench_closes_iso_after_sae():
+    deck = (Path(__file__).parent.parent / "benches/sense.sp").read_text()
+    pulses = dict(re.findall(r"^v(sae|iso) \S+ 0 pulse\(([^)]*)\)", deck, re.MULTILINE))
+    sae, iso = (pulses[name].split() for name in ("sae", "iso"))
+    assert sae[0] == iso[0] == "0" and sae[1] == iso[1] == "{vdd}"
+    assert sae[3:] == iso[3:]
+    delay = float(iso[2].rstrip("n")) - float(sae[2].rstrip("n"))
+    assert delay == pytest.approx(0.06)
+    assert re.search(r"^xsa bl blb sae iso s sb vdd 0 sense_amp$", deck, re.MULTILINE)

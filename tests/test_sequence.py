@@ -77,9 +77,26 @@ def test_power_warm_up_leaves_consecutive_words_inverse():
 
 def test_power_bench_averages_the_measured_cycles():
     deck = (Path(__file__).parent.parent / "benches/power.sp").read_text()
-    start, stop = (float(value) * 1e-9 for value in re.search(r"from=(\S+)n to=(\S+)n", deck).groups())
-    assert start == pytest.approx(rising_edge(WARM_UP) - 10e-9)
-    assert stop == pytest.approx(rising_edge(len(power_cycles()) - 1) + 10e-9)
+    start, stop = (float(value) * 1e-9 for value in re.search(r"avg \S+ from=(\S+)n to=(\S+)n", deck).groups())
+    assert start == pytest.approx(rising_edge(WARM_UP))
+    assert stop == pytest.approx(rising_edge(len(power_cycles()) - 1) + 20e-9)
+    tran_stop = float(re.search(r"^\.tran \S+ (\S+)n", deck, re.MULTILINE)[1]) * 1e-9
+    assert tran_stop >= stop
+
+
+def test_power_bench_charge_windows_are_whole_write_and_read_cycles():
+    deck = (Path(__file__).parent.parent / "benches/power.sp").read_text()
+    cycles = power_cycles()
+    windows = re.findall(r"^\.meas tran (\w+)_(write|read)(\d) integ i\(v\w+\) from=(\S+)n to=(\S+)n", deck, re.MULTILINE)
+    blocks = {block for block, *_ in windows}
+    assert len(windows) == 8 * len(blocks)
+    for block, kind, index, start, stop in windows:
+        start, stop = float(start) * 1e-9, float(stop) * 1e-9
+        cycle = round((start - rising_edge(0)) / 20e-9)
+        assert start == pytest.approx(rising_edge(cycle))
+        assert stop == pytest.approx(start + 20e-9)
+        assert cycle >= WARM_UP
+        assert cycles[cycle].we == (kind == "write")
 
 
 def test_read_before_write_is_refused():
@@ -214,3 +231,12 @@ def test_read_bench_reads_are_the_second_and_fourth_cycles():
     expected = [cycles[0].data, cycles[2].data]
     assert [(cycle.data ^ 0xFFFF) for cycle in cycles[1::2]] == expected
     assert [(data >> 15) & 1 for data in expected] == [1, 0]
+
+
+def test_read_bench_takes_every_node_of_the_transfer_at_sae_10_percent():
+    deck = (Path(__file__).parent.parent / "benches/read.sp").read_text()
+    finds = dict(re.findall(r"^\.meas tran (\w+) find v\(\S+\) when v\(xdut\.xcore\.sae\)='0\.1 \* vdd' rise=(\d)$", deck, re.MULTILINE))
+    transfer = re.search(r"^\.meas tran transfer param='(.*)'$", deck, re.MULTILINE)[1]
+    names = set(re.findall(r"[a-z]+\d", transfer))
+    assert names == {"s1", "sb1", "bl1", "blb1", "s2", "sb2", "bl2", "blb2"}
+    assert all(finds[name] == name[-1] for name in names)

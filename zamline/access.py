@@ -107,13 +107,13 @@ def node_capacitance(netlist, subckt, node):
 
 def loads(netlist, strap_ohms):
     """Loads of the 16 columns for the front-end deck: cells on word line 15 with the strap
-    between columns, sense amplifiers and output latches on sae, precharge and write drivers on
+    between columns, sense amplifiers on sae and iso, precharge and write drivers on
     pre_b and wen, and the 21 input latches on len and lenb. Wire capacitance is the extracted
     column's, less what the cell's own extraction already holds."""
     column_wl = node_capacitance(netlist, "column", f"wl{FAR_ROW}")
     cell_wl = node_capacitance(netlist, "bitcell", "wl")
     wires = {net: node_capacitance(netlist, "column", port)
-             for net, port in (("sae", "sae"), ("pre_b", "pre_b"), ("wen", "wen"), ("write_cut", "write"))}
+             for net, port in (("sae", "sae"), ("iso", "iso"), ("pre_b", "pre_b"), ("wen", "wen"))}
     out = ["* typed out by zamline/access.py from the extracted netlists",
            f"* word-line wire {column_wl * 1e15:.3f} fF a column, {cell_wl * 1e15:.3f} fF of it in the cell"]
     for column in range(COLUMNS):
@@ -123,8 +123,8 @@ def loads(netlist, strap_ohms):
             out.append(f"rstrap{column} {previous} {node} {strap_ohms:.4f}")
         out.append(f"xcell{column} vdd vdd {node} q{column} qb{column} vdd 0 bitcell")
         out.append(f"cwl{column} {node} 0 {max(column_wl - cell_wl, 0.0):.4e}")
-        out.append(f"xsa{column} vdd vdd sae write_cut s{column} sb{column} vdd 0 sense_amp")
-        out.append(f"xol{column} s{column} sb{column} sae dout{column} vdd 0 out_latch")
+        out.append(f"xsa{column} vdd vdd sae iso s{column} sb{column} vdd 0 sense_amp")
+        out.append(f"xol{column} s{column} sb{column} dout{column} vdd 0 out_latch")
         out.append(f"cdout{column} dout{column} 0 {DOUT_LOAD:.1e}")
         out.append(f"xpre{column} vdd vdd pre_b vdd precharge")
         out.append(f"xwd{column} vdd vdd wen 0 vdd 0 write_driver")
@@ -263,7 +263,7 @@ def blocks(folder, header, netlist_path, vdd):
     t_clk, t_clk_d, t_sae, t_sae_start, t_wl_far, t_wl_fall, wl_peak = need(found, names, "front end")
     terms.update(t_clock=t_clk_d - t_clk, t_chain=t_sae - t_clk_d, t_sae_start=t_sae_start - t_clk,
                  t_wl_far=t_wl_far - t_clk, t_wl_fall=t_wl_fall - t_clk, wl_peak=wl_peak)
-    (folder / "waves.spice").write_text(replay_sources(folder / "front_waves.txt", ["wl_far", "sae_far", "pre_far"]))
+    (folder / "waves.spice").write_text(replay_sources(folder / "front_waves.txt", ["wl_far", "sae_far", "pre_far", "iso_far"]))
 
     # CELL AND BIT LINE, EACH SIDE
     # A stored 1 reads on blb and a stored 0 on bl. The split is the smaller of the two sides.

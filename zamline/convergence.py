@@ -41,7 +41,7 @@ SETTINGS = {
 # BENCHES
 # Figures compared, each with the smallest difference that counts (the bench's resolution).
 BENCHES = {
-    "read": {"split": 0.0, "latch_split": 0.0, "access": 0.0, "wl_delay": 0.0},
+    "read": {"split": 0.0, "latch_split": 0.0, "transfer": 0.0, "access": 0.0, "wl_delay": 0.0},
     "timing": {"bit_errors": 0.0, "latch_margin": 0.0},
     "power": {"supply_power": 0.0},
     "hold": {"leakage_per_bit": 0.0},

@@ -24,7 +24,7 @@ OUT = ROOT / "build/crossings"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = [1.62, 1.8, 1.98]
 TEMPERATURES = [-40, 27, 105]
-READ_ROWS = ["split", "read_access", "wl_delay"]
+READ_ROWS = ["split", "latch_split", "latch_split_budget", "transfer", "read_access", "wl_delay"]
 TIMING_ROWS = ["setup_hold", "latch_margin"]
 ROW_FIGURES = {"setup_hold": "bit_errors", "latch_margin": "latch_margin"}
 
@@ -107,9 +107,9 @@ def main(argv):
            "timing bench at the four points where setup or hold is most at risk and at the sign-off corners",
            "tt, sf and fs, where CI does not run its rows. Every run is on the",
            "extracted column and bitcell with the schematic decoder, control and logic leaves, as in CI.",
-           "Each verdict is signoff's, against the specification's rows and the project's (wl_delay,",
-           "setup_hold, latch_margin). Where no row applies, the figure is read from the run's log and",
-           "is not judged.", "",
+           "Each verdict is signoff's, against the specification's rows and the project's (latch_split_budget,",
+           "transfer, wl_delay, setup_hold, latch_margin). The transfer is the latch split over the bit-line",
+           "split, in percent. Where no row applies, the figure is read from the run's log and is not judged.", "",
            f"Made by `make crossings` (`python3 -m zamline.crossings --jobs {options.jobs}{' --keep' if options.keep else ''}`), "
            f"{len(jobs)} runs, {hours:.1f} core-hours.", ""]
     out += table("Read bench", READ_ROWS, reads)

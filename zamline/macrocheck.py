@@ -1,4 +1,4 @@
-"""Bit errors and input-latch margin of the macro bench."""
+"""Bit errors, input-latch margin and write-enable timing of the macro and timing benches."""
 
 import sys
 from pathlib import Path
@@ -100,6 +100,32 @@ def latch_margins(time, word_line, write_enable, latch_enable, latch_enable_b, c
     return np.array(margins)
 
 
+def write_enable_timing(time, word_line, write_enable, precharge_b, cycles, vdd):
+    """Over the write cycles, the least time from pre_b rising through 90% of vdd to wen rising
+    through 10% (the precharge gap; negative means wen rose while precharge was still on), and the
+    least lead of wen's 50% point over the far word line's."""
+    gaps, leads = [], []
+    for index, cycle in enumerate(cycles):
+        if not cycle.we:
+            continue
+        window = (time > rising_edge(index)) & (time < falling_edge(index))
+        if not np.any(window):
+            raise MeasurementError(f"the run does not cover the write at {rising_edge(index) * 1e9:.3f} ns")
+        span = time[window]
+        found = {}
+        for name, signal, level in (("pre_b", precharge_b, 0.9), ("wen", write_enable, 0.1),
+                                    ("wen_half", write_enable, 0.5), ("word line", word_line, 0.5)):
+            rises = upward_crossings(span, signal[window], level * vdd)
+            if rises.size == 0:
+                raise MeasurementError(f"{name} does not rise through {level:.0%} of vdd in the write at {rising_edge(index) * 1e9:.3f} ns")
+            found[name] = rises[0]
+        gaps.append(found["wen"] - found["pre_b"])
+        leads.append(found["word line"] - found["wen_half"])
+    if not gaps:
+        raise MeasurementError("the sequence has no write")
+    return min(gaps), min(leads)
+
+
 def main(argv):
     if len(argv) not in (3, 4) or (len(argv) == 4 and argv[3] not in SEQUENCES):
         sys.exit(f"usage: python3 -m zamline.macrocheck RUN_FOLDER VDD [{'|'.join(SEQUENCES)}]")
@@ -110,10 +136,16 @@ def main(argv):
         errors = bit_errors(time, dout, cycles, vdd)
         time, margin_vectors = load_transient(folder / "margin.txt", 4)
         margin = latch_margins(time, *margin_vectors.T, cycles, vdd).min()
+        if len(argv) == 4 and argv[3] == "timing":
+            time, vectors = load_transient(folder / "write_enable.txt", 3)
+            gap, lead = write_enable_timing(time, *vectors.T, cycles, vdd)
     except MeasurementError as error:
         sys.exit(f"Error: {error}")
     print(f"bit_errors = {errors}")
     print(f"latch_margin = {margin * 1e12:.1f}")
+    if len(argv) == 4 and argv[3] == "timing":
+        print(f"precharge_gap = {gap * 1e12:.1f}")
+        print(f"wen_lead = {lead * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ vdd vdd 0 {vdd}
 rpre pre_far pre_b 50
 rwl wl_far wl15 50
 rsae sae_far sae 50
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pre_b 0 0 0 sae 0 dout vdd 0 column
+riso iso_far iso 50
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pre_b 0 0 0 sae iso dout vdd vdd 0 column
 cdout dout 0 10f
 
 * The output latch starts at the inverse of the stored bit, so dout moves.

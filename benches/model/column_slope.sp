@@ -8,7 +8,7 @@ vpre pre_src 0 PWL(0 0 1.925n 0 2.075n {vdd})
 rpre pre_src pre_b 50
 vwl wl_src 0 PWL(0 0 2n 0 2.05n {wl_peak})
 rwl wl_src wl15 50
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pre_b 0 0 0 0 0 dout vdd 0 column
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pre_b 0 0 0 0 0 dout vdd vdd 0 column
 cdout dout 0 10f
 
 .ic v(xcol.q15)={stored * vdd} v(xcol.qb15)={(1 - stored) * vdd}

@@ -16,12 +16,12 @@ va3b a3b 0 0
 vwel we_l 0 0
 vrd rd 0 {vdd}
 
-xctl clk we_l clk_d wl_cut_n pre_b wl_en wen write_cut len lenb vdd 0 control
-xsae clk clk_d rd wl_cut_n sae_n sae vdd 0 sae_delay
+xctl clk we_l clk_d wl_cut_n pre_b wl_en wen write_n len lenb vdd 0 control
+xsae clk clk_d rd write_n wl_cut_n sae_n sae iso vdd 0 sae_delay
 xdec a0 a0b a1 a1b a2 a2b a3 a3b wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
 
-* Loads of the 16 columns on word line 15, sae, pre_b, wen and write_cut
+* Loads of the 16 columns on word line 15, sae, iso, pre_b and wen
 .include loads.spice
 
 .tran 10p 14n
@@ -39,8 +39,8 @@ xdec a0 a0b a1 a1b a2 a2b a3 a3b wl_en
 * .control section that calls run, so the section ends with quit.
 .control
 run
-linearize v(wl15_15) v(sae) v(pre_b)
-wrdata front_waves.txt v(wl15_15) v(sae) v(pre_b)
+linearize v(wl15_15) v(sae) v(pre_b) v(iso)
+wrdata front_waves.txt v(wl15_15) v(sae) v(pre_b) v(iso)
 quit
 .endc
 .end
