@@ -17,15 +17,16 @@
 
 * CYCLES: write word 15, read it (1 on column 15), write its inverse, read it (0)
 * The run ends at the last falling edge, 6 ns after the 4 ns read access limit.
-* The split is taken at sae 10%, before the tail conducts.
+* The split is taken at sae 10%, before the tail conducts and with iso still low.
 .meas tran tclk1 when v(clk)='vdd/2' rise=2
 .meas tran tclk2 when v(clk)='vdd/2' rise=4
 .meas tran twl1 when v(xdut.xcore.wl15_15)='vdd/2' rise=2
 .meas tran twl2 when v(xdut.xcore.wl15_15)='vdd/2' rise=4
 .meas tran tsae1 when v(xdut.xcore.sae)='vdd/2' rise=1
 .meas tran tsae2 when v(xdut.xcore.sae)='vdd/2' rise=2
-.meas tran tout1 when v(dout15)='vdd/2' rise=1
-.meas tran tout2 when v(dout15)='vdd/2' fall=1
+* dout is searched from each read's own edge, so an edge that a write left there does not count.
+.meas tran tout1 when v(dout15)='vdd/2' rise=1 td=30n
+.meas tran tout2 when v(dout15)='vdd/2' fall=1 td=70n
 .meas tran bl1 find v(xdut.xcore.xcol15.bl) when v(xdut.xcore.sae)='0.1 * vdd' rise=1
 .meas tran blb1 find v(xdut.xcore.xcol15.blb) when v(xdut.xcore.sae)='0.1 * vdd' rise=1
 .meas tran bl2 find v(xdut.xcore.xcol15.bl) when v(xdut.xcore.sae)='0.1 * vdd' rise=2
@@ -39,7 +40,8 @@
 .meas tran split param='min(bl1 - blb1, blb2 - bl2) * 1000'
 * The sense latch sees s and sb, which follow the bit lines through one pass PMOS a side.
 .meas tran latch_split param='min(s1 - sb1, sb2 - s2) * 1000'
-.meas tran transfer param='min((s1 - sb1) / (bl1 - blb1), (sb2 - s2) / (blb2 - bl2)) * 100'
+* A split under a millivolt counts as one, so a read that never splits gives no large ratio.
+.meas tran transfer param='min(max(s1 - sb1, 0) / max(bl1 - blb1, 1m), max(sb2 - s2, 0) / max(blb2 - bl2, 1m)) * 100'
 .meas tran access param='max(tout1 - tclk1, tout2 - tclk2) * 1e9'
 .meas tran wl_delay param='max(twl1 - tclk1, twl2 - tclk2) * 1e9'
 .meas tran sae_delay param='max(tsae1 - tclk1, tsae2 - tclk2) * 1e9'

@@ -17,8 +17,8 @@ vsae sourcesae 0 pulse(0 {vdd} 1.5n 150p 150p 2n 4n)
 rsae sourcesae sae 200
 
 * ISOLATION
-* iso follows sae by two gates in the macro, about 60 ps.
-viso sourceiso 0 pulse(0 {vdd} 1.56n 150p 150p 2n 4n)
+* In the macro iso's 50% point follows sae's by about 40 ps (front end of the model at tt).
+viso sourceiso 0 pulse(0 {vdd} 1.54n 150p 150p 2n 4n)
 riso sourceiso iso 200
 
 xsa bl blb sae iso s sb vdd 0 sense_amp

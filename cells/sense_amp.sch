@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Latch sense amplifier behind isolation PMOS, reset by precharge while sae is low and cut off from the bit lines on writes} -300 -260 0 0 0.4 0.4 {}
+T {Latch sense amplifier behind one pass PMOS a side, restored with the bit lines in precharge and cut off from them on iso} -300 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=bl}
 C {iopin.sym} -300 -170 0 1 {name=p2 lab=blb}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=sae}
@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=bl}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iso}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {small, so its charge injection at sae and its load on s stay low; s settles to bl well inside precharge} 60 -10 0 0 0.2 0.2 {}
+T {one pass device a side, off on iso; 1.5 um so s settles on bl between the word-line cut and sae} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MISOR L=0.15 W=1.5 nf=1 mult=1 ad="'1.5*0.29'" pd="'2*(1.5+0.29)'" as="'1.5*0.29'" ps="'2*(1.5+0.29)'" nrd="'0.29/1.5'" nrs="'0.29/1.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=blb}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=iso}

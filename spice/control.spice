@@ -22,7 +22,7 @@ xpredrv pre_n pre_b vdd vss inv wn=3.0 wp=13.0 lnmos=0.15 lpmos=0.18         $ 4
 xwlnand clk_d clk wl_cut_n wl_n vdd vss nand3 wn=1.68 wp=1.68 lnmos=0.15 lpmos=0.18   $ clk_d at the top of the stack, it arrives last on the rising edge
 xwldrv wl_n wl_en vdd vss inv wn=2.0 wp=5.0 lnmos=0.15 lpmos=0.18            $ 16 row gates and 51 um of decoder wire
 
-* WRITE CUT-OFF
+* WRITE PHASE
 * write_n is low from the end of precharge to its start again, on writes only. It holds the sense
 * amplifier's pass devices off through a write (iso in the sense-enable delay), and wen follows it,
 * so those devices are off before the written bit line falls. Held up by we_l alone it stayed up

@@ -14,22 +14,21 @@ xchain5 chain4 chain5 vdd vss inv wn=0.42 wp=0.84 lnmos=0.25 lpmos=0.25  $ delay
 xchain6 chain5 chain6 vdd vss inv wn=0.42 wp=0.84 lnmos=0.25 lpmos=0.25  $ delay stage, minimum width
 
 * READ WORD-LINE CUT
-* Taken two stages before sae, so the word line falls about as sae rises at ss and the bit line
-* stops near 1 V at tt instead of at ground. The split is held on the bit lines once the word
-* line is off.
+* Taken four stages before sae, so the read word line is falling as sae rises and the low bit
+* line stops near 1.4 V at tt instead of at ground. The split is held on the bit lines once the
+* word line is off.
 xcut chain2 clk rd wl_cut_n vdd vss nand3 wn=1.26 wp=0.84 lnmos=0.15 lpmos=0.18
 
 * GATE AND DRIVE
 xgate chain6 clk rd sae_n vdd vss nand3 wn=1.26 wp=0.84 lnmos=0.15 lpmos=0.18  $ chain at the top of the stack, it arrives last
 xdrive1 sae_n drive1 vdd vss inv wn=0.84 wp=2.2 lnmos=0.15 lpmos=0.18          $ first of three, fanout about 3
-xdrive2 drive1 drive2 vdd vss inv wn=1.2 wp=3.2 lnmos=0.15 lpmos=0.18          $ fanout about 3
-xdrive3 drive2 sae vdd vss inv wn=3.0 wp=8.0 lnmos=0.15 lpmos=0.18             $ 16 sense-amplifier tails, 38 um of wire and the isolation inverter
+xdrive2 drive1 drive2 vdd vss inv wn=2.4 wp=6.3 lnmos=0.15 lpmos=0.18          $ into drive3 and the isolation gate, fanout about 3
+xdrive3 drive2 sae vdd vss inv wn=3.0 wp=8.0 lnmos=0.15 lpmos=0.18             $ 16 sense-amplifier tails and 38 um of wire
 
 * ISOLATION
-* iso = sae OR NOT write_n turns off the one pass PMOS a side between the bit lines and s and sb.
-* On a read it follows sae by two gates, so the pass devices are still fully on at sae 10% and
-* close once the tail conducts; the latch pulls the low bit line a little further meanwhile. On a
-* write it rises one gate after write_n falls, ahead of wen.
-xisoinv sae sae_late_n vdd vss inv wn=2.0 wp=5.0 lnmos=0.15 lpmos=0.18           $ fanout about 2
-xisonand sae_late_n write_n iso vdd vss nand2 wn=6.0 wp=8.0 lnmos=0.15 lpmos=0.18   $ 32 pass gates of 1.5 um and 38 um of wire; parallel pull-ups for the cut
+* iso = sae OR NOT write_n turns off the one pass PMOS a side between the bit lines and s and sb:
+* on a read with sae, on a write one gate after write_n falls, ahead of wen. Taken from drive2, it
+* rises with sae. Taken two gates after sae it lagged by 0.14 to 0.25 ns, and the latch then
+* regenerated against the bit lines (sae to dout 0.60 ns at ss).
+xisonand drive2 write_n iso vdd vss nand2 wn=6.0 wp=8.0 lnmos=0.15 lpmos=0.18     $ 32 pass gates of 1.5 um and 38 um of wire; parallel pull-ups for the cut
 .ends

@@ -293,3 +293,40 @@ def test_wen_that_never_rises_fails():
     time, word_line, wen, precharge_b = write_enable_waveform()
     with pytest.raises(MeasurementError, match="wen does not rise"):
         write_enable_timing(time, word_line, np.zeros_like(wen), precharge_b, CYCLES, VDD)
+
+
+def test_write_that_moves_dout_counts_its_bits():
+    time, dout = dout_waveform(clean_levels())
+    write = next(index for index, cycle in enumerate(CYCLES) if cycle.we and index > READS[0][0])
+    flip = rising_edge(write) + 12 * NS
+    grid = np.union1d(time, [flip - 50 * PS, flip + 50 * PS])
+    levels = np.array([np.interp(grid, time, column) for column in dout.T]).T
+    after = grid >= flip + 50 * PS
+    until = grid < rising_edge(write + 1) + 1 * NS
+    levels[after & until, 3] = VDD - levels[after & until, 3]
+    assert bit_errors(grid, levels, CYCLES, VDD) == 1
+
+
+def test_write_that_dips_dout_and_recovers_counts_nothing():
+    time, dout = dout_waveform(clean_levels())
+    write = next(index for index, cycle in enumerate(CYCLES) if cycle.we and index > READS[0][0])
+    dip = rising_edge(write) + 12 * NS
+    grid = np.union1d(time, [dip - 50 * PS, dip, dip + 50 * PS])
+    levels = np.array([np.interp(grid, time, column) for column in dout.T]).T
+    levels[grid == dip, 3] = VDD / 2
+    assert bit_errors(grid, levels, CYCLES, VDD) == 0
+
+
+def test_gap_and_lead_take_a_later_write():
+    writes = [index for index, cycle in enumerate(CYCLES) if cycle.we]
+    later = writes[len(writes) // 2]
+    waveform = write_enable_waveform(overrides={later: (0.20 * NS, 0.25 * NS, 0.40 * NS)})
+    gap, lead = write_enable_timing(*waveform, CYCLES, VDD)
+    assert gap == pytest.approx(50 * PS, abs=1 * PS)
+    assert lead == pytest.approx(110 * PS, abs=1 * PS)
+
+
+def test_precharge_that_never_ends_fails():
+    time, word_line, wen, precharge_b = write_enable_waveform()
+    with pytest.raises(MeasurementError, match="pre_b does not rise"):
+        write_enable_timing(time, word_line, wen, np.zeros_like(precharge_b), CYCLES, VDD)

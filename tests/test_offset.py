@@ -154,5 +154,5 @@ def test_sense_bench_closes_iso_after_sae():
     assert sae[0] == iso[0] == "0" and sae[1] == iso[1] == "{vdd}"
     assert sae[3:] == iso[3:]
     delay = float(iso[2].rstrip("n")) - float(sae[2].rstrip("n"))
-    assert delay == pytest.approx(0.06)
+    assert delay == pytest.approx(0.04)
     assert re.search(r"^xsa bl blb sae iso s sb vdd 0 sense_amp$", deck, re.MULTILINE)

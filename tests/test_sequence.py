@@ -240,3 +240,10 @@ def test_read_bench_takes_every_node_of_the_transfer_at_sae_10_percent():
     names = set(re.findall(r"[a-z]+\d", transfer))
     assert names == {"s1", "sb1", "bl1", "blb1", "s2", "sb2", "bl2", "blb2"}
     assert all(finds[name] == name[-1] for name in names)
+
+
+def test_read_bench_searches_dout_from_each_read_edge():
+    deck = (Path(__file__).parent.parent / "benches/read.sp").read_text()
+    delays = [float(value) * 1e-9 for value in re.findall(r"^\.meas tran tout\d when v\(dout15\)\S+ \w+=1 td=(\S+)n$", deck, re.MULTILINE)]
+    reads = [index for index, cycle in enumerate(read_cycles()) if not cycle.we]
+    assert delays == pytest.approx([rising_edge(index) for index in reads])

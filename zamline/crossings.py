@@ -25,8 +25,9 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = [1.62, 1.8, 1.98]
 TEMPERATURES = [-40, 27, 105]
 READ_ROWS = ["split", "latch_split", "latch_split_budget", "transfer", "read_access", "wl_delay"]
-TIMING_ROWS = ["setup_hold", "latch_margin"]
-ROW_FIGURES = {"setup_hold": "bit_errors", "latch_margin": "latch_margin"}
+TIMING_ROWS = ["setup_hold", "latch_margin", "wen_after_precharge", "wen_lead"]
+ROW_FIGURES = {"setup_hold": "bit_errors", "latch_margin": "latch_margin", "wen_after_precharge": "precharge_gap",
+               "wen_lead": "wen_lead"}
 
 # Slow and cold, slow and hot, fast and cold at high supply, fast and hot at low supply, and the
 # sign-off corners that CI leaves out of the timing bench's rows.
@@ -108,8 +109,9 @@ def main(argv):
            "tt, sf and fs, where CI does not run its rows. Every run is on the",
            "extracted column and bitcell with the schematic decoder, control and logic leaves, as in CI.",
            "Each verdict is signoff's, against the specification's rows and the project's (latch_split_budget,",
-           "transfer, wl_delay, setup_hold, latch_margin). The transfer is the latch split over the bit-line",
-           "split, in percent. Where no row applies, the figure is read from the run's log and is not judged.", "",
+           "transfer, wl_delay, setup_hold, latch_margin, wen_after_precharge). The transfer is the latch split over the bit-line",
+           "split, in percent, and wen_lead is the least time from wen's 50% point to the far word line's on a",
+           "write, which no row holds. Where no row applies, the figure is read from the run's log and is not judged.", "",
            f"Made by `make crossings` (`python3 -m zamline.crossings --jobs {options.jobs}{' --keep' if options.keep else ''}`), "
            f"{len(jobs)} runs, {hours:.1f} core-hours.", ""]
     out += table("Read bench", READ_ROWS, reads)

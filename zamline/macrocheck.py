@@ -9,6 +9,7 @@ from zamline.sequence import BITS, PERIOD, SEQUENCES, expected_reads, falling_ed
 from zamline.snm import MeasurementError, load_vectors
 
 SAMPLE_DELAY = 9e-9  # after the rising edge, 1 ns before the falling one
+HOLD_SAMPLE = 0.5e-9  # before a rising edge, for dout held through a write
 UNDECIDED = 0.1  # of vdd either side of the middle
 LOW_LEVEL = 0.1  # of vdd, for word line and wen
 
@@ -28,7 +29,9 @@ def sample(time, values, instant):
 
 
 def bit_errors(time, dout, cycles, vdd):
-    """Bits on the wrong side of vdd/2, or too near it, at each read's sample instant."""
+    """Bits on the wrong side of vdd/2, or too near it, at each read's sample instant, and bits
+    that a write moves by more than the undecided band, from just before its rising edge to just
+    before the next one. The output latch is not gated by sae, so a write must leave it alone."""
     reads = expected_reads(cycles)
     if not reads:
         raise MeasurementError("the sequence has no read")
@@ -40,6 +43,11 @@ def bit_errors(time, dout, cycles, vdd):
             undecided = abs(level - vdd / 2) < UNDECIDED * vdd
             if undecided or (level > vdd / 2) != bool(expected):
                 errors += 1
+    for index, cycle in enumerate(cycles[:-1]):
+        if cycle.we:
+            before = sample(time, dout, rising_edge(index) - HOLD_SAMPLE)
+            after = sample(time, dout, rising_edge(index + 1) - HOLD_SAMPLE)
+            errors += int(np.count_nonzero(np.abs(after - before) > UNDECIDED * vdd))
     return errors
 
 
