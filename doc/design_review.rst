@@ -13,7 +13,9 @@ timing of the routed controller at four Liberty corners. DR22 to DR35 come from 
 released macro, by its CI on a clean clone, by reading, and by runs on copies under other solver
 settings and controller slips. DR36 to DR40 come from the review of the plan's parts beyond the
 specification. Findings on parts not built yet are open and say so. R3 is the review of the CI
-budget and step-control change, made by reading the change and the benches it touched.
+budget and step-control change, made by reading the change and the benches it touched. R4 is the
+review of the sense path and power change, made by reading it and by runs of the read deck at sf
+and ff and a DC sweep of the output latch's NAND at four corners.
 
 .. list-table::
    :header-rows: 1
@@ -356,21 +358,21 @@ budget and step-control change, made by reading the change and the benches it to
    * - DR24
      - ss, read of a 1 at column 15: 330 mV on the bit lines but 95 mV on s and sb at sae 10% (sf: 621 and 171 mV), because the isolation and write cut-off PMOS in series (about 13 kohm into 16 fF) stop conducting early in the sae edge
      - medium
-     - One pass device a side, less capacitance on s and sb and a sharper sae edge, so that the latch sees at least 60% of the split
-     - latch_split on the extracted array, and the crossings table (not built yet)
-     - open; the converged latch split is 69.2 mV at fs against its 66 mV row (convergence table)
+     - One 1.5 um pass PMOS a side on iso, which rises with sae and on writes; two more chain stages so that s and sb settle after the word-line cut; the word-line driver's pull-down at 2.4 um so that the split at sf stays within what the PMOS can carry
+     - latch_split, latch_split_budget and transfer rows on the extracted column; crossings table. The array's interior column is not built yet
+     - fixed on the edge column; in the CI run of f32d6d9 the latch split is 216 mV at fs (transfer 98%) and the transfer 74.8% at sf (426 of 567 mV)
    * - DR25
      - Extracted column: sb reaches the output latch's sense gate through 8.18 um of metal2 against 1.47 um for s (1.81 against 0.89 fF), about -6 mV of systematic offset that the schematic sense bench cannot see
      - medium
      - Both sense gates at the same depth with the same neighbours; the sense bench on the extracted sense amplifier and output latch
-     - sense_offset on the extracted leaves (not built yet)
-     - open
+     - sense_offset and sense_offset_mean rows on the extracted leaves
+     - fixed; s and sb carry 3.19 and 3.21 fF of wiring, and in the CI run of f32d6d9 the offset sigma is 8.3 to 9.1 mV and its mean 1.5 to 1.8 mV at the four points
    * - DR26
      - Extracted column: bl carries 2.07 fF to vdd under the metal4 vdd line against 1.12 fF on blb, so a 0 reads about 7 mV smaller than a 1 at fs; the two dummy poly stripes beside the sense pair float
      - low
      - Move or mirror the vdd line, and tie the dummies to vss
-     - the extraction's bl and blb totals in the datasheet (not built yet)
-     - open
+     - the extraction's bl and blb figures in the datasheet
+     - fixed; metal4 supply lines on both edges give bl and blb 2.05 fF each to them (10.89 fF of wiring on each), and the dummies are tied to vss
    * - DR27
      - The released CI: five macro runs of 1839 to 1953 s, hold 593 s, timing 276 to 337 s, the fault's five reads in a row and 1020 short runs, about 265 core-minutes, so about 135 minutes on a 2-core machine against its 120-minute limit. Sparse 1.3 spends half of a whole-macro run factoring about 14,600 equations
      - high
@@ -386,15 +388,15 @@ budget and step-control change, made by reading the change and the benches it to
    * - DR29
      - tt, 1.8 V, 27 C: 245.6 uW against the 250 uW row (1.8% margin), with the largest levers in s and sb swinging fully (about 25 uW), the output latch and sense internals (about 36 uW) and the write's second bit line (about 18 uW), not in the read swing
      - medium
-     - Taken up by the sense-path and power work, with a project row at the plan's 225 uW budget
-     - power row, and a 225 uW project row (not built yet)
-     - open; no circuit changed here
+     - A NAND output latch straight on s and sb, wen ahead of the word line behind write_n, one pass PMOS a side; a supply of its own for the sense amplifiers and output latches, so the breakdown is measured
+     - power and power_budget rows, and the energy of a write and a read by block in the datasheet
+     - fixed; 199.7 uW at tt in the CI run of f32d6d9 (4.17 pJ a write, 3.81 pJ a read)
    * - DR30
      - The far word line's peak is set by the early cut, not the strap; the split jumps at tt, 1.8 V, -40 C (542 against 347 mV at 27 C, both at the default step control); the datasheet gave the low bit line at tt as 1.2 V, where the released waveforms showed 1.0 V at the default step control
      - low
      - The datasheet level is corrected from the converged read at tt. The jump and the peak are taken up with the sense-path work
      - read bench at tt; crossings table
-     - datasheet level fixed (1.11 to 1.14 V at tt, converged read). The jump came from the default step control: the converged crossings give 383, 357 and 329 mV at tt, 1.8 V, -40, 27 and 105 C. The peak is open
+     - fixed. The jump came from the default step control: the converged crossings gave 383, 357 and 329 mV at tt, 1.8 V, -40, 27 and 105 C on the released macro, and on this tree 455, 413 and 356 mV (crossings table). The datasheet's operation says that the early cut sets the far word line's peak (1.51 V at tt in the model of the CI run of f32d6d9)
    * - DR31
      - Copies of the controller with done as a one-cycle pulse, pass not gated by done, writes that go on after done, dout[0] never compared, and a reset that leaves a compare pending all passed the March and reset benches, and `tb/run.sh` exited 0 on a failing bench
      - medium
@@ -502,4 +504,58 @@ budget and step-control change, made by reading the change and the benches it to
      - low
      - The convergence table was run again on the deck as committed, and the failure note corrected
      - convergence table; failure note
+     - fixed
+   * - R4-1
+     - ss, read of a 1: sae 50% to dout 50% took 603 ps against the plan's 0.55 ns for sense and output, with iso two gates after sae and 207 ps behind it at tt, so the latch regenerated against the bit lines
+     - medium
+     - iso taken from drive2, beside sae (38 ps behind it at tt). The read of a 1 still passes three gates of the NAND latch, so sae to dout stays near 0.60 ns at ss, and the chain's 1.21 ns against its 1.4 ns makes it up
+     - read bench at ss; total access row
+     - partly fixed; see the datasheet's read path for the split of the access at ss
+   * - R4-2
+     - The sense bench drove iso 60 ps after sae where the macro lagged 140 to 250 ps, and its bit lines are 200 ohm sources, so the offset rows see neither the macro's iso timing nor the bit lines' load during regeneration, and the reason of the mean-offset row claimed the bl and blb imbalance
+     - medium
+     - iso in the bench now follows sae by 40 ps as in the macro, and the row's reason names s and sb only. Floating, loaded bit lines in the bench are not built
+     - sense_offset and sense_offset_mean rows
+     - open for the bit-line load
+   * - R4-3
+     - The output latch is no longer gated by sae, yet no check looked at dout through a write: 16 of the 32 macro reads expect what the write before them wrote, and the read bench's dout measures could take a write's edge
+     - medium
+     - The macro and timing checks count every dout bit that a write moves by more than 10% of vdd between its rising edge and the next, and the read bench searches dout from each read's own edge
+     - function, function_tt and setup_hold rows; tests/test_macrocheck.py and tests/test_sequence.py
+     - fixed
+   * - R4-4
+     - ff, 1.98 V, 105 C: the written side of s and sb floats through a write and droops about 17 mV/ns, so a high phase of about 70 ns would let dout take the written data
+     - low
+     - The datasheet limits the high phase of a write to 40 ns
+     - datasheet's ports
+     - fixed in the datasheet; no bench runs a long high phase
+   * - R4-5
+     - The planted fault re-taps the sense-enable gate to the cut's tap (chain2) rather than dropping two inverters, the plan's wording, and the plan's slip was not run
+     - low
+     - The plan's slip was run once on a copy (chain5 and chain6 removed) at sf, and the new patch stands as the slip of the six-stage chain that the rows catch
+     - the sae_chain_short faults on split and model_split
+     - fixed; see the failure notes for the two-short run
+   * - R4-6
+     - The transfer ratio had no bound when the split is near zero, so a broken read could pass the 60% row
+     - low
+     - A split under a millivolt counts as one millivolt, and a negative latch split as zero
+     - transfer row; tests/test_sequence.py
+     - fixed
+   * - R4-7
+     - The precharge gap and wen's lead over the word line were not in the crossings table, and the tests made only the first write the worst
+     - low
+     - The crossings table carries both, and tests make a later write the worst and leave pre_b low
+     - crossings table; tests/test_macrocheck.py
+     - fixed
+   * - R4-8
+     - The transfer and latch-split budget rows run on the edge column of one extracted column, while the plan sets them on an interior column of the extracted array with its neighbours' coupling
+     - low
+     - Measured on the array's interior column once it is drawn
+     - read bench on the extracted array (not built yet)
+     - open; the array is not drawn yet
+   * - R4-9
+     - Stale text: the cut said to be two stages before sae (four now), the datasheet's isolation and write cut-off PMOS and its released power, wen said to be gated from wl_en, the control's WRITE CUT-OFF section and the sense schematic's note on the pass device
+     - low
+     - Each passage corrected
+     - reading
      - fixed

@@ -43,12 +43,17 @@ def crossings():
     """Transistor split and access of the read bench by (process, vdd, temp), from doc/crossings.md."""
     points = {}
     table = CROSSINGS.read_text().split("## Read bench")[1].split("## ")[0]
+    columns = None
     for line in table.splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) < 6 or cells[0] not in PROCESSES:
+        if cells[0] == "Process":
+            columns = {name: index for index, name in enumerate(cells)}
+            continue
+        if columns is None or len(cells) < len(columns) or cells[0] not in PROCESSES:
             continue
         try:
-            points[(cells[0], float(cells[1]), float(cells[2]))] = (float(cells[3]), float(cells[4]))
+            points[(cells[0], float(cells[1]), float(cells[2]))] = (float(cells[columns["split"]]),
+                                                                     float(cells[columns["read_access"]]))
         except ValueError:
             continue
     return points

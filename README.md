@@ -1,6 +1,6 @@
 # Zamline
 
-Zamline is a 16-word by 16-bit 6T SRAM line buffer for a CMOS image sensor, on SKY130 (`nfet_01v8` and `pfet_01v8` under the ordinary logic rules), for 1.62 to 1.98 V and -40 to 105 C. Each row is one word, so every column has its own precharge, write driver and latch sense amplifier behind isolation PMOS, and there is no column mux. One rising clock edge starts one access.
+Zamline is a 16-word by 16-bit 6T SRAM line buffer for a CMOS image sensor, on SKY130 (`nfet_01v8` and `pfet_01v8` under the ordinary logic rules), for 1.62 to 1.98 V and -40 to 105 C. Each row is one word, so every column has its own precharge, write driver, latch sense amplifier behind one pass PMOS a side, and output latch, and there is no column mux. One rising clock edge starts one access.
 
 ```
  addr[3:0] we din[15:0]        clk
@@ -8,24 +8,24 @@ Zamline is a 16-word by 16-bit 6T SRAM line buffer for a CMOS image sensor, on S
  +---v------v-----v---+   +-----v-------------------------------+
  | 21 input latches   |   | control: clk_d non-overlap pair,    |
  | (open in precharge)|   | pre_b, wl_en, wen, latch enable;    |
- +---+------+-----+---+   | sense-enable inverter chain         |
+ +---+------+-----+---+   | sense-enable chain, sae and iso     |
      |      |     |       +--+-----------+------------+---------+
  +---v---------+  |          |           |            |
- | row decoder |  |       pre_b, wen    sae          wl_en
+ | row decoder |  |       pre_b, wen  sae, iso       wl_en
  | + WL drivers|<-+----------+-----------+------------+
  +------+------+  |          |           |
         | wl[15:0]|     +----v-----------v--------------------+
         +---------+---->| 16 columns, each:                   |
                   din-->|  precharge-equalize + write driver  |
                         |  16 bitcells on bl/blb              |
-                        |  isolation PMOS + latch sense amp   |
+                        |  pass PMOS + latch sense amp        |
                         |  output latch --> dout[i]           |
                         +-------------------------------------+
 ```
 
 ## Results
 
-Figures from the CI run of commit 1ce284d (`make check` on a clean clone with an empty HOME, see CI below). The bitcell and the column are drawn in Magic and extracted (capacitance only, with the word-line strap's resistance added between columns). Every whole-macro figure is on the extracted column driven by the schematic decoder, control, sense-enable delay and input latches. Every transient figure comes from a bench whose step control was chosen by `make convergence` (`doc/convergence.md`).
+Figures from the CI run of commit f32d6d9 (`make check` on a clean clone with an empty HOME, see CI below). The bitcell and the column are drawn in Magic and extracted (capacitance only, with the word-line strap's resistance added between columns). Every whole-macro figure is on the extracted column driven by the schematic decoder, control, sense-enable delay and input latches. Every transient figure comes from a bench whose step control was chosen by `make convergence` (`doc/convergence.md`).
 
 | Row | Limit | Figure | Netlist |
 |---|---|---|---|
@@ -33,27 +33,29 @@ Figures from the CI run of commit 1ce284d (`make check` on a clean clone with an
 | Read SNM, worst corner (sf, 105 C), 1.62 V | at least 160 mV | 330 mV | extracted bitcell |
 | Read SNM mean - 4 sigma, 200 samples, sf, 1.62 V | at least 60 mV | 298 mV cold, 270 mV hot | extracted bitcell |
 | Write trip mean - 4 sigma, 200 samples, fs, 1.62 V | at least 150 mV | 331 mV cold, 306 mV hot | extracted bitcell |
-| Bit-line split at sense enable, every corner | at least 100 mV | 222 mV (fs) | extracted column with fifteen neighbours |
-| Split at the sense latch, every corner (project row) | at least 66 mV | 67.6 mV (fs) | extracted column |
-| Read access, clock edge to data valid | at most 4 ns | 1.90 ns (ss) | schematic decoder driving the extracted column |
-| Supply power, write and read alternating with toggling data, 50 MHz, 1.8 V, 27 C | at most 250 uW | 247.7 uW | extracted column |
-| Hold leakage per bit, ff, 1.98 V, 105 C (stretch) | at most 5 nA | 4.14 nA | extracted column |
-| Model read access against the extracted column, tt | within 15% | 0.45% | model and extracted column |
-| Model split at sense enable, tt (project row) | at least 100 mV | 318 mV | model |
+| Bit-line split at sense enable, every corner | at least 100 mV | 220 mV (fs) | extracted column with fifteen neighbours |
+| Split at the sense latch, every corner (project rows) | at least 66 mV, budget 100 mV | 216 mV (fs) | extracted column |
+| Share of the split at the sense latch, every corner (project row) | at least 60% | 74.8% (sf) | extracted column |
+| Read access, clock edge to data valid | at most 4 ns | 1.81 ns (ss) | schematic decoder driving the extracted column |
+| Supply power, write and read alternating with toggling data, 50 MHz, 1.8 V, 27 C | at most 250 uW, budget 225 uW | 199.7 uW | extracted column |
+| Sense offset sigma and mean, 50 samples, sf and ss, both temperature ends (project rows) | at most 15 mV, mean within 5 mV | 9.1 mV, 1.8 mV | extracted sense amplifier and output latch |
+| Hold leakage per bit, ff, 1.98 V, 105 C (stretch) | at most 5 nA | 3.40 nA | extracted column |
+| Model read access against the extracted column, tt | within 15% | 1.37% | model and extracted column |
+| Model split at sense enable, tt (project row) | at least 100 mV | 493 mV | model |
 | March C- bench against the real-number model, RTL and synthesised netlist | 0 failures | 0 and 0 | SystemVerilog, Icarus |
 | Outputs unknown after reset, RTL and synthesised netlist | 0 | 0 and 0 | SystemVerilog, Icarus |
 | March C- controller, routing and DRC violations | 0 | 0 | routed on sky130hd |
 | Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 1.845 ns setup, 0.211 ns hold | routed on sky130hd |
 
-All three configurations gave SIGNOFF PASS, with zero DRC errors in the bitcell and column decks and an LVS match for both. The five planted faults were caught. Under the sense-chain fault the read bench gave a split of -0.1 to 16 mV, and the model a split of 0 mV. The cell-ratio fault gave a read SNM of 131 mV, and the two March faults 64 and 15 failures. The latch split is the closest row: 67.6 mV at fs against 66 mV. ngspice's default step control had read 87.7 mV there, and the finest setting of the convergence check reads 66.5 mV, so the row holds by about half a millivolt. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 95.7 um (signoff's column.area_um2, 307 um2, is again the box of every layer). The power breakdown by block is in the datasheet.
+All three configurations gave SIGNOFF PASS, with zero DRC errors in the bitcell and column decks and an LVS match for both. The five planted faults were caught. Under the sense-chain fault, which wires the sense-enable gate to the word-line cut's tap, the read bench gave a split of 3.7 to 42 mV and the model a split of 15 mV. The cell-ratio fault gave a read SNM of 131 mV, and the two March faults 64 and 15 failures. The least transfer is at sf, 1.62 V, -40 C, where the pass PMOS cannot carry s and sb much below 1.2 V. On a write wen rises 104 ps after precharge has ended at ff (a project row) and about 0.1 ns ahead of the word line. The bitcell tiles at 2.43 by 3.2 um, so the array spends 7.78 um2 a bit. Its n-well, taps and implants reach past that box into the neighbours they are shared with, and signoff's bitcell.area_um2 (12.0 um2) is the box of every layer. A column of 16 cells with its periphery is 2.43 by 74.0 um (signoff's column.area_um2, 237 um2, is again the box of every layer). The power breakdown by block, with the energy of a write and of a read, is in the datasheet.
 
-The hold bench only writes, so its output latches kept the state of the operating point, which KLU and the default solver chose differently (4.09 against 3.42 nA a bit at ff). The bench now starts every output latch at dout 0, the leakier of the two states, and both solvers then give 4.14 nA (`signoff sim` of the hold bench at ff).
+The read rows are taken on the edge column of one extracted column. The plan sets the latch split's budget on an interior column of the extracted array, with its neighbours' coupling, which comes with the drawn array.
 
 ## CI
 
-The CI run of commit 1ce284d took 2235 s wall on 8 cores, with 6 simulations at once. Its ngspice runs took 122.2 core-minutes, timed from each run's own log by `python3 -m zamline.runtimes build/signoff`, which `make check` prints: 114.1 in the zamline configuration, 8.0 in the column configuration and 0.1 in the bitcell configuration. `make crossings`, `make shmoo` and `make plots` ran beside it with two simulations each, so its runs are slower than alone. The five macro runs take 57.0 core-minutes (648 to 712 s each), the read bench 28.7 (five runs in each configuration, the sense-chain fault's five and the model's two), the 1,020 short runs of the snm, write and sense benches 19.5, the timing bench at ss and ff 7.2, hold 5.2 and power 3.7. pytest (83 s), the OpenROAD flow, the Icarus benches, DRC, LVS and extraction are not in that count. On a 2-core machine the simulations alone take about 61 minutes, so CI should finish there in about 70 minutes, within its 120-minute limit. The CI run before it, with nothing beside it and the read bench at gear and 20 ps, took 2132 s, and its logs give 125.7 core-minutes.
+The CI run of commit f32d6d9 took 2403 s wall on 8 cores, with 6 simulations at once and nothing beside it. Its ngspice runs took 139.6 core-minutes, timed from each run's own log by `python3 -m zamline.runtimes build/signoff`, which `make check` prints: 128.9 in the zamline configuration, 10.6 in the column configuration and 0.1 in the bitcell configuration. The five macro runs take 67.2 core-minutes (755 to 833 s each), the read bench 36.2 (five runs in each configuration 20.1, the sense-chain fault's five 11.1, and the model's two benches 5.0), the 1,010 short runs of the snm, write and sense benches 17.1, the timing bench at ss and ff 9.5, hold 5.1 and power 4.2. pytest (105 s), the OpenROAD flow, the Icarus benches, DRC, LVS and extraction are not in that count. On a 2-core machine the simulations alone take about 70 minutes, so CI should finish there in about 80 minutes, within its 120-minute limit. On the released macro the macro runs took 648 to 712 s each, so the 150 core-minute budget now has about 10 core-minutes to spare.
 
-Every configuration sets KLU. The timing bench's two project rows run at ss and ff in CI, and `make crossings` runs them at tt, sf and fs.
+Every configuration sets KLU. The timing bench's project rows run at ss and ff in CI, and `make crossings` runs them at tt, sf and fs.
 
 The datasheet is in `doc/datasheet.md`, the bitcell sizing search in `doc/window.md`, the read and timing benches over every process, supply and temperature in `doc/crossings.md`, the step-control check in `doc/convergence.md`, the read-access model over the same points in `doc/shmoo.md`, the design review in `doc/design_review.rst` and the design failures met so far in `doc/failures.md`. Items not built or not met yet are listed in `signoff/pending`.
 
@@ -69,7 +71,7 @@ Run the tests and the sign-off of every configuration. This is what `.ci/run` ca
 
     make check
 
-Longer runs outside CI: `make convergence` runs every transient bench under several step controls at ss and fs and at its rows' own corners and writes `doc/convergence.md` (about 6 core-hours; `make convergence KEEP=--keep` takes runs already recorded), `make window` repeats the bitcell sizing search (about 70 core-minutes), `make crossings` runs the read and timing benches over every process, supply and temperature and the timing bench at seven points (52 whole-macro runs; `make crossings KEEP=--keep` finishes a stopped table), `make shmoo` runs the read-access model's blocks over every process, supply and temperature (45 runs, about 24 core-minutes) and writes `doc/shmoo.md`, its plot and the real-number model's figures, `make plots` redraws the datasheet plots and `make pictures PYTHON=$PYTHON_EXE` the layout pictures, with KLayout's Python module.
+Longer runs outside CI: `make convergence` runs every transient bench under several step controls at ss and fs and at its rows' own corners and writes `doc/convergence.md` (about 6 core-hours; `make convergence KEEP=--keep` takes runs already recorded), `make window` repeats the bitcell sizing search (about 70 core-minutes), `make crossings` runs the read and timing benches over every process, supply and temperature and the timing bench at seven points (52 whole-macro runs; `make crossings KEEP=--keep` finishes a stopped table), `make shmoo` runs the read-access model's blocks over every process, supply and temperature (45 runs, about 15 core-minutes) and writes `doc/shmoo.md`, its plot and the real-number model's figures (this tree keeps the released macro's figures in `tb/model_figures.csv`, because the March bench's cases at the split floor assume them; see the datasheet's Self-test), `make plots` redraws the datasheet plots and `make pictures PYTHON=$PYTHON_EXE` the layout pictures, with KLayout's Python module.
 
 ## Tree
 

@@ -2,6 +2,8 @@
 
 Each transient bench was run through `signoff sim` of the sign-off configuration at ss (1.62 V, -40 C) and fs (1.62 V, 105 C), and at the points of its own rows where those lie elsewhere (sense at ss and sf, 1.62 V, -40 and 105 C; power at tt, 1.8 V, 27 C; hold at ff, 1.98 V, 105 C), on the netlists that it gives (the extracted column and bitcell), with KLU, under each step control below. A setting is kept when every figure agrees with the bench's last and tightest setting (both, and ultra for the read bench) within 2% (0.5% for power) or the bench's resolution at every point, and the cheapest such setting is written in the deck (a setting listed earlier wins a near tie). The sense bench runs four mismatch samples, since a nominal amplifier has no offset, and its stepped split resolves 2 mV. Seconds are ngspice's own, from each run's log, summed over the samples. Written by `make convergence` (`zamline/convergence.py`).
 
+The read and sense sections were run again on the sense path of commit f32d6d9 (`python3 -m zamline.convergence --jobs 3 --bench read --bench sense`); the timing, power, hold, write and macro sections are from the released macro's tree and were not run again, though the power and timing benches now see the new periphery.
+
 | Setting | Method | reltol | Largest step |
 |---|---|---|---|
 | default | trap | 1e-3 | print step |
@@ -16,28 +18,30 @@ Each transient bench was run through `signoff sim` of the sign-off configuration
 
 ## read
 
-| Setting | Corner | split | latch_split | access | wl_delay | ngspice s | Agrees |
-|---|---|---|---|---|---|---|---|
-| default | ss | 319.69 | 90.052 | 1.9081 | 0.81343 | 48 | split off by -32.96 |
-| default | fs | 242.41 | 87.738 | 1.5622 | 0.67542 | 60 | split off by +21.89 |
-| reltol | ss | 366.73 | 103.51 | 1.8989 | 0.79274 | 75 | split off by +14.08 |
-| reltol | fs | 221.9 | 67.597 | 1.5147 | 0.66515 | 70 | yes |
-| reltol50 | ss | 355.32 | 98.677 | 1.8972 | 0.79373 | 90 | yes |
-| reltol50 | fs | 221.91 | 67.582 | 1.5144 | 0.66479 | 98 | yes |
-| gear50 | ss | 393.76 | 118.17 | 1.92 | 0.80107 | 66 | split off by +41.11 |
-| gear50 | fs | 233.39 | 78.368 | 1.539 | 0.67163 | 63 | split off by +12.87 |
-| gear | ss | 361.12 | 101.89 | 1.9032 | 0.79789 | 111 | split off by +8.476 |
-| gear | fs | 225.45 | 70.205 | 1.5224 | 0.66883 | 113 | split off by +4.929 |
-| both50 | ss | 365.98 | 103.3 | 1.8999 | 0.79279 | 88 | split off by +13.33 |
-| both50 | fs | 223.82 | 68.483 | 1.5195 | 0.66582 | 85 | latch_split off by +1.941 |
-| both | ss | 360.17 | 101.14 | 1.8982 | 0.79331 | 145 | split off by +7.522 |
-| both | fs | 225.08 | 69.158 | 1.5172 | 0.66516 | 140 | split off by +4.554 |
-| finest | ss | 354.74 | 98.612 | 1.8954 | 0.79365 | 368 | yes |
-| finest | fs | 221.3 | 66.984 | 1.5124 | 0.66391 | 375 | yes |
-| ultra | ss | 352.65 | 97.728 | 1.8944 | 0.79346 | 631 | yes |
-| ultra | fs | 220.52 | 66.542 | 1.5112 | 0.66359 | 688 | yes |
+| Setting | Corner | split | latch_split | transfer | access | wl_delay | ngspice s | Agrees |
+|---|---|---|---|---|---|---|---|---|
+| default | ss | 359.37 | 342.69 | 85.799 | 1.8957 | 0.82218 | 85 | split off by -72.89 |
+| default | fs | 191.64 | 189.97 | 99.1 | 1.5062 | 0.69363 | 76 | split off by -25.18 |
+| reltol | ss | 433.95 | 388.42 | 89.507 | 1.8049 | 0.81032 | 112 | yes |
+| reltol | fs | 218.93 | 215.09 | 98.25 | 1.4471 | 0.68346 | 110 | yes |
+| reltol50 | ss | 429.26 | 386.19 | 89.828 | 1.8058 | 0.81058 | 126 | yes |
+| reltol50 | fs | 220.22 | 216.4 | 98.162 | 1.4475 | 0.6837 | 121 | yes |
+| gear50 | ss | 438.86 | 385.37 | 87.686 | 1.8417 | 0.8204 | 95 | transfer off by -2.051 |
+| gear50 | fs | 230.96 | 223.61 | 96.819 | 1.4864 | 0.69413 | 91 | split off by +14.14 |
+| gear | ss | 432.95 | 386.14 | 89.07 | 1.8146 | 0.81452 | 176 | yes |
+| gear | fs | 222.37 | 218.26 | 98.014 | 1.4549 | 0.68697 | 168 | split off by +5.548 |
+| both50 | ss | 433.87 | 390.35 | 89.864 | 1.8113 | 0.80991 | 144 | yes |
+| both50 | fs | 220.71 | 217.09 | 98.253 | 1.452 | 0.6842 | 125 | yes |
+| both | ss | 430.34 | 387.98 | 90.021 | 1.808 | 0.81022 | 214 | yes |
+| both | fs | 220.77 | 217.12 | 98.243 | 1.4496 | 0.68372 | 218 | yes |
+| finest | ss | 433.02 | 389.25 | 89.746 | 1.8035 | 0.81023 | 439 | yes |
+| finest | fs | 217.82 | 214.37 | 98.304 | 1.4432 | 0.68205 | 430 | yes |
+| ultra | ss | 432.27 | 388.53 | 89.738 | 1.8022 | 0.81017 | 905 | yes |
+| ultra | fs | 216.82 | 213.4 | 98.302 | 1.4416 | 0.68161 | 976 | yes |
 
-Cheapest agreeing setting: reltol50. The deck states reltol50.
+Cheapest agreeing setting: reltol. The deck states reltol50. The deck's setting is not the one chosen.
+
+The deck keeps reltol50, which the released macro's check chose and which agrees here too (within 1.0% of ultra at ss and 1.6% at fs); reltol would save about 10% of the bench's time.
 
 ## timing
 
@@ -112,31 +116,31 @@ Cheapest agreeing setting: default. The deck states default.
 
 | Setting | Corner | offset_1 | offset_2 | offset_3 | offset_4 | ngspice s | Agrees |
 |---|---|---|---|---|---|---|---|
-| default | ss | 1.99 | -10.03 | -4.01 | -2.01 | 13 | yes |
-| default | fs | 4 | -10.03 | -6.02 | -4.01 | 15 | yes |
-| default | ss_hot | 4 | -12.03 | -6.01 | 4 | 14 | yes |
-| default | sf | -0.01 | -10.04 | -4.02 | -2.01 | 14 | yes |
-| default | sf_hot | 4 | -10.03 | -4.01 | -4.01 | 13 | yes |
-| reltol | ss | 1.99 | -10.03 | -4.01 | -2.01 | 15 | yes |
-| reltol | fs | 4 | -10.03 | -6.02 | -4.01 | 14 | yes |
-| reltol | ss_hot | 4 | -12.03 | -6.01 | 4 | 14 | yes |
-| reltol | sf | -0.01 | -10.04 | -4.02 | -2.01 | 16 | yes |
-| reltol | sf_hot | 4 | -10.03 | -4.01 | -4.01 | 14 | yes |
-| gear50 | ss | 1.99 | -10.03 | -4.01 | -2.01 | 12 | yes |
-| gear50 | fs | 4 | -10.02 | -6.02 | 4.01 | 12 | offset_4 off by +8.02 |
-| gear50 | ss_hot | 4 | -12.03 | -6.01 | 4 | 17 | yes |
-| gear50 | sf | -0.01 | -10.04 | -4.02 | -2.01 | 17 | yes |
-| gear50 | sf_hot | 4 | -10.03 | -4.01 | -4.01 | 15 | yes |
-| gear | ss | 1.99 | -10.03 | -4.01 | -2.01 | 17 | yes |
-| gear | fs | 4 | -10.02 | -6.02 | 4.01 | 13 | offset_4 off by +8.02 |
-| gear | ss_hot | 4 | -12.03 | -6.01 | 4 | 14 | yes |
-| gear | sf | -0.01 | -10.04 | -4.02 | -2.01 | 14 | yes |
-| gear | sf_hot | 4 | -10.03 | -4.01 | -4.01 | 13 | yes |
-| both | ss | -0.01 | -10.03 | -4.01 | -2.01 | 13 | yes |
-| both | fs | 4 | -10.03 | -6.02 | -4.01 | 13 | yes |
-| both | ss_hot | 4 | -12.03 | -6.01 | 4 | 16 | yes |
-| both | sf | -0.01 | -10.04 | -4.02 | -2.01 | 16 | yes |
-| both | sf_hot | 4 | -10.03 | -4.01 | -4.01 | 15 | yes |
+| default | ss | 12.01 | 0 | 0 | -12 | 13 | yes |
+| default | fs | 10.01 | 0 | 0 | -8 | 13 | yes |
+| default | ss_hot | 10.01 | 0 | 0 | -10 | 13 | yes |
+| default | sf | 12.01 | 0 | 0 | -10 | 12 | yes |
+| default | sf_hot | 10.01 | 0 | 0 | -8 | 11 | yes |
+| reltol | ss | 12.01 | 0 | 0 | -12 | 11 | yes |
+| reltol | fs | 10.01 | 0 | 0 | -8 | 12 | yes |
+| reltol | ss_hot | 10.01 | 0 | 0 | -10 | 12 | yes |
+| reltol | sf | 12.01 | 0 | 0 | -10 | 12 | yes |
+| reltol | sf_hot | 10.01 | 0 | 0 | -8 | 12 | yes |
+| gear50 | ss | 12.01 | 0 | 0 | -12 | 16 | yes |
+| gear50 | fs | 10.01 | 0 | 0 | -10 | 10 | yes |
+| gear50 | ss_hot | 10.01 | 0 | 0 | -10 | 14 | yes |
+| gear50 | sf | 12.01 | 0 | 0 | -10 | 11 | yes |
+| gear50 | sf_hot | 10.01 | 0 | 0 | -8 | 12 | yes |
+| gear | ss | 12.01 | 0 | 0 | -12 | 11 | yes |
+| gear | fs | 10.01 | 0 | 0 | -10 | 11 | yes |
+| gear | ss_hot | 10.01 | 0 | 0 | -10 | 12 | yes |
+| gear | sf | 12.01 | 0 | 0 | -10 | 11 | yes |
+| gear | sf_hot | 10.01 | 0 | 0 | -8 | 13 | yes |
+| both | ss | 12.01 | 0 | 0 | -12 | 20 | yes |
+| both | fs | 10.01 | 0 | 0 | -8 | 16 | yes |
+| both | ss_hot | 10.01 | 0 | 0 | -10 | 16 | yes |
+| both | sf | 12.01 | 0 | 0 | -10 | 19 | yes |
+| both | sf_hot | 10.01 | 0 | 0 | -8 | 15 | yes |
 
 Cheapest agreeing setting: default. The deck states default.
 

@@ -8,7 +8,7 @@ The bitcell and the column are drawn in Magic and extracted with capacitance onl
 
 | Port | Direction | Description |
 |---|---|---|
-| clk | input | Rising edge starts an access; idle with clk low. 50 MHz, 50% duty. |
+| clk | input | Rising edge starts an access; idle with clk low. 50 MHz, 50% duty. The high phase of a write must not exceed 40 ns (s and sb float while it lasts). |
 | we | input | 1 writes din to addr, 0 reads addr. Sampled with addr and din at the rising edge. |
 | addr[3:0] | input | Word address, a0 the LSB. |
 | din[15:0] | input | Write data. |
@@ -19,19 +19,21 @@ Inputs must be stable from 2 ns before the rising edge to 1 ns after it. The tim
 
 ![Read cycle at tt with the input window](timing.png)
 
-The timing diagram is the read of a 1 at word 15, column 15, from the read bench at tt, 1.8 V, 27 C (`make plots`). The word line is the one at the farthest column, and it is cut two chain stages before sae.
+The timing diagram is the read of a 1 at word 15, column 15, from the read bench at tt, 1.8 V, 27 C of the CI run of commit f32d6d9 (`make plots` draws it from its own run). The word line is the one at the farthest column, and it is cut four chain stages before sae.
 
 ## Operation
 
 clk_d is clk delayed by four inverters, each strong for the rising edge and weak (0.35 um) for the falling one. Precharge is on while clk and clk_d are both low, and the word line and wen only while both are high, so the two never overlap. The 21 input latches are transparent while precharge is on, so they close at the rising edge and open again only after the word line and wen have fallen.
 
-On a write, wen rises with the word line and the write drivers pull one bit line of every column to ground for the rest of the high phase. On a read, sae rises after a four-stage chain from clk_d, gated by the latched read. The isolation PMOS cut the bit lines off as sae rises, the latch resolves, and the output latch takes the result while sae is high. The falling clk edge drops the word line, wen and sae together.
+On a write, write_n falls once pre_b is up. It raises iso, which turns off the sense amplifiers' pass PMOS, and two gates later wen, ahead of the word line. The write drivers pull one bit line of every column to ground before the cell opens, so the cell flips at once and the old data no longer pulls the other bit line down first. s and sb stay near vdd through the write.
 
-The read word line is cut from the second stage of the same chain (wl_cut_n), so at ss it falls about as sae rises, and the split is then held on the bit lines. At tt the low bit line stops at 1.11 to 1.14 V instead of at ground (`signoff sim signoff/zamline.toml read --corner tt`, as `make plots` runs it). Each sense amplifier also has a write cut-off PMOS in series with each isolation PMOS, on the column's write port. The control drives it with write_cut, the latched write enable gated by pre_b, so it is high from the end of precharge to the falling edge on writes only. The write drivers then never discharge s and sb, which carry about as much capacitance as a bit line, and s and sb are restored with the bit lines before every access.
+On a read, sae rises after a six-stage chain from clk_d, gated by the latched read. The read word line is cut from the second stage of the same chain (wl_cut_n), and its 2.4 um pull-down drops it quickly, so the split is held on the bit lines by the time sae rises. s and sb follow the bit lines through one 1.5 um pass PMOS a side, and the last two stages of the chain give them time to settle after the cut. iso rises with sae (about 40 ps behind it at tt) and cuts them off, the latch resolves, and the output latch, a NAND set-reset latch driven straight from s and sb, takes the result. The falling clk edge drops the word line, wen and sae, iso follows sae, and s and sb are restored with the bit lines in precharge.
+
+The read word line's peak at the far column is set by the early cut, not by the strap. It rises for only about 0.2 ns before the cut arrives, and at tt it peaks at 1.51 V (the read-access model of the CI run of commit f32d6d9), so a longer strap or a slower driver changes the split through the word line's timing, not through its resistance.
 
 ![Read waveforms](read.png)
 
-The read waveforms are the read bench's at tt, 1.8 V, 27 C (`make plots`).
+The read waveforms are the read bench's at tt, 1.8 V, 27 C, from the CI run of commit f32d6d9 (`make plots` draws them from its own run).
 
 ## Bitcell
 
@@ -70,31 +72,38 @@ The cell is drawn at these sizes in 2.43 by 3.2 um (7.78 um2), and it tiles by m
 
 ## Column
 
-The column stacks, from the bottom, the output latch, the sense amplifier with its isolation and write cut-off PMOS, the write driver, 16 bitcells in mirrored pairs and the precharge-equalize, in 2.43 by 95.7 um (233 um2, and 307 um2 in signoff's column.area_um2, which is the box of every layer). Sixteen columns abut along the word line to 38.9 by 95.7 um (3720 um2) of array. The decoder, control, sense-enable delay and input latches are not drawn. The sense amplifier's input pair lies side by side in one diffusion, with the tail's two fingers between them. The two halves are mirror images about the column's centre line with the same poly direction, s and sb are routed alike, and dummy poly lies beside both ends of the pair. A metal4 line on the left edge joins every vdd rail, and the write data d and db come down on metal4 to the bottom edge.
+The column stacks, from the bottom, the output latch, the sense amplifier, the write driver, 16 bitcells in mirrored pairs and the precharge-equalize, in 2.43 by 74.0 um (180 um2, and 237 um2 in signoff's column.area_um2, which is the box of every layer). Sixteen columns abut along the word line to 38.9 by 74.0 um (2880 um2) of array. The decoder, control, sense-enable delay and input latches are not drawn.
+
+The sense amplifier's input pair lies side by side in one diffusion, with the tail's two fingers between them, and the two halves are mirror images about the column's centre line with the same poly direction. The dummy poly beside both ends of the pair is tied to vss. s and sb reach the output latch's two NAND gates at the same depth with the same neighbours, and in the extraction they carry 3.19 and 3.21 fF of wiring. Metal4 supply lines run down both side edges, mirrored, so bl and blb each see 2.05 fF to them (before, one line over bl gave 2.07 against 1.12 fF). The lines are cut at the write driver, which has no PMOS. The upper pieces are vdd for the cells and precharge, and the lower ones vdd_sa for the sense amplifier and output latch, so the power bench measures the two apart. The write data d and db come down on metal4 to the bottom edge.
 
 ![Column layout, in four pieces from the bottom](column.png)
 
 ## Results
 
-From the CI run of commit 1ce284d (`make check`, which runs `signoff run` on the zamline, bitcell and column configurations). The margin is the distance from the limit. Every transient bench runs at the step control that `make convergence` chose for it (`doc/convergence.md`).
+From the CI run of commit f32d6d9 (`make check` on a clean clone with an empty HOME, which runs `signoff run` on the zamline, bitcell and column configurations). The margin is the distance from the limit. Every transient bench runs at the step control that `make convergence` chose for it (`doc/convergence.md`).
 
 | Row | Limit | Figure | Margin | Where | Netlist |
 |---|---|---|---|---|---|
 | function_tt, function | 0 errors of 512 | 0 at every corner | | tt, ss, ff, sf, fs | extracted column |
-| latch_margin (project) | at least 100 ps | 401 ps (886 ps at ss) | 301 ps | ff | extracted column |
+| latch_margin (project) | at least 100 ps | 478 ps (983 ps at ss) | 378 ps | ff | extracted column |
 | setup_hold (project) | 0 errors of 96 | 0 at ss and ff | | ss, ff | extracted column |
+| wen_after_precharge (project) | at least 0 ps | 104 ps (205 ps at ss) | 104 ps | ff | extracted column |
 | read_snm | at least 160 mV | 330 mV | 170 mV | sf, 1.62 V, 105 C | extracted bitcell |
 | read SNM mean - 4 sigma, 200 samples | at least 60 mV | 298 mV cold, 270 mV hot | 210 mV | sf, 1.62 V, 105 C | extracted bitcell |
 | write trip mean - 4 sigma, 200 samples | at least 150 mV | 331 mV cold, 306 mV hot | 156 mV | fs, 1.62 V, 105 C | extracted bitcell |
-| split | at least 100 mV | 222 mV | 122 mV | fs | extracted column, fifteen neighbours |
-| latch_split (project) | at least 66 mV | 67.6 mV | 1.6 mV | fs | extracted column |
-| read_access | at most 4 ns | 1.90 ns | 2.10 ns | ss | schematic decoder, extracted column |
-| wl_delay (project) | at most 1.0 ns | 0.79 ns | 0.21 ns | ss | schematic decoder, extracted column |
-| power | at most 250 uW | 247.7 uW | 2.3 uW | tt, 1.8 V, 27 C | extracted column |
-| sense_offset (project) | sigma at most 15 mV | 10.9 mV | 4.1 mV | ss, 105 C, 50 samples | schematic sense amplifier |
-| hold_leakage (stretch) | at most 5 nA per bit | 4.14 nA | 0.86 nA | ff, 1.98 V, 105 C | extracted column |
-| model_access | within 15% | 0.45% | 14.6 points | tt | model against the extracted column |
-| model_split (project) | at least 100 mV | 318 mV | 218 mV | tt | model |
+| split | at least 100 mV | 220 mV | 120 mV | fs | extracted column, fifteen neighbours |
+| latch_split (project) | at least 66 mV | 216 mV | 150 mV | fs | extracted column |
+| latch_split_budget (project) | at least 100 mV | 216 mV | 116 mV | fs | extracted column |
+| transfer (project) | at least 60% | 74.8% | 14.8 points | sf | extracted column |
+| read_access | at most 4 ns | 1.81 ns | 2.19 ns | ss | schematic decoder, extracted column |
+| wl_delay (project) | at most 1.0 ns | 0.81 ns | 0.19 ns | ss | schematic decoder, extracted column |
+| power | at most 250 uW | 199.7 uW | 50.3 uW | tt, 1.8 V, 27 C | extracted column |
+| power_budget (project) | at most 225 uW | 199.7 uW | 25.3 uW | tt, 1.8 V, 27 C | extracted column |
+| sense_offset (project) | sigma at most 15 mV | 9.1 mV | 5.9 mV | ss, -40 C, 50 samples | extracted sense amplifier and output latch |
+| sense_offset_mean (project) | within 5 mV | 1.8 mV | 3.2 mV | ss, 105 C, 50 samples | extracted sense amplifier and output latch |
+| hold_leakage (stretch) | at most 5 nA per bit | 3.40 nA | 1.60 nA | ff, 1.98 V, 105 C | extracted column |
+| model_access | within 15% | 1.37% | 13.6 points | tt | model against the extracted column |
+| model_split (project) | at least 100 mV | 493 mV | 393 mV | tt | model |
 | march_bench | 0 failures | 0 | | Icarus | real-number model |
 | march_reset | 0 unknown outputs | 0 | | Icarus | RTL |
 | march_bench_gates (project) | 0 failures | 0, and the unknown-cell case a listed miss | | Icarus | synthesised controller |
@@ -104,34 +113,43 @@ From the CI run of commit 1ce284d (`make check`, which runs `signoff run` on the
 | flow_hold | at least 0 ns | 0.211 ns | 0.211 ns | fast (ff, 1.95 V, 100 C Liberty) | routed controller |
 | flow_dout_low_voltage (project) | at least 0 ns | 1.449 ns | 1.449 ns | ss, 1.28 V, -40 C Liberty | routed controller |
 
-The split is taken at sae 10% of vdd at column 15, the farthest from the word-line drivers, on word 15. Read SNM sigma is 11.0 mV cold and 12.1 mV hot, and write trip sigma 27.1 mV cold and 28.3 mV hot. The sense-offset row simulates the sense amplifier alone from its schematic.
+The split is taken at sae 10% of vdd at column 15, the farthest from the word-line drivers, on word 15, and the transfer is the latch split over the split, the smaller of a read of 1 and of 0. Both are taken on the edge column of one extracted column with fifteen neighbours as loads; the plan sets the latch split's budget on an interior column of the extracted array, which is not drawn yet. Read SNM sigma is 11.0 mV cold and 12.1 mV hot, and write trip sigma 27.1 mV cold and 28.3 mV hot. The sense-offset rows simulate the extracted sense amplifier and output latch, with iso 40 ps after sae as in the macro and the bit lines driven through 200 ohm. The function and timing checks also count every dout bit that a write moves.
 
-Read path at each corner, from the read bench of the same run (column 15, word 15, trap at reltol 1e-4 and a 50 ps step). The latch split is s - sb at sae 10%, which lags the bit-line split through the isolation and write cut-off PMOS.
+Read path at each corner, from the read bench of the same run (column 15, word 15, trap at reltol 1e-4 and a 50 ps step). The latch split is s - sb at sae 10%.
 
-| Corner | clk to word line (ns) | clk to sae (ns) | split (mV) | latch split (mV) | access (ns) |
-|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.55 | 0.75 | 357 | 104 | 1.24 |
-| ss, 1.62 V, -40 C | 0.79 | 1.09 | 355 | 99 | 1.90 |
-| ff, 1.98 V, 105 C | 0.43 | 0.59 | 393 | 120 | 0.94 |
-| sf, 1.62 V, -40 C | 0.75 | 1.03 | 449 | 114 | 1.71 |
-| fs, 1.62 V, 105 C | 0.66 | 0.88 | 222 | 68 | 1.51 |
+| Corner | clk to word line (ns) | clk to sae (ns) | split (mV) | latch split (mV) | transfer (%) | sae to dout (ns) | access (ns) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.57 | 0.83 | 413 | 390 | 94.5 | 0.37 | 1.19 |
+| ss, 1.62 V, -40 C | 0.81 | 1.21 | 429 | 386 | 89.8 | 0.60 | 1.81 |
+| ff, 1.98 V, 105 C | 0.45 | 0.65 | 401 | 386 | 96.2 | 0.26 | 0.91 |
+| sf, 1.62 V, -40 C | 0.76 | 1.13 | 567 | 426 | 74.8 | 0.53 | 1.65 |
+| fs, 1.62 V, 105 C | 0.68 | 0.99 | 220 | 216 | 98.2 | 0.46 | 1.45 |
 
-The read bench also ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the timing bench at its four worst points and at tt, sf and fs, in `doc/crossings.md` (`make crossings`, at the step control of this tree). Every one of the 52 runs met its rows. The split runs from 222 mV (fs, 1.62 V, 105 C) to 502 mV (sf, 1.98 V, -40 C), and the longest access (1.90 ns) and word-line delay (0.79 ns) are at ss, 1.62 V, -40 C, which are the conditions of the fs and ss sign-off corners. The least latch margin is 373 ps (ff, 1.98 V, -40 C). At tt and 1.8 V the split falls smoothly with temperature (383, 357 and 329 mV at -40, 27 and 105 C). The 542 mV at -40 C of the earlier table came from ngspice's default step control.
+The access at ss splits into 1.21 ns from clk to sae against 1.4 ns of the plan's budget (clk_d and chain) and 0.60 ns from sae to dout against 0.55 ns (sense amplifier and output latch), 1.81 ns against 2.0 ns in all. A read of 1 passes three gates of the output latch and a read of 0 two, so the read of 1 is the slower (0.52 ns for a 0 at ss). At sf, -40 C the pass PMOS cannot carry s and sb much below 1.2 V, so the latch sees at most about 0.45 V of any split there, and sf has the least transfer.
+
+The read bench also ran at every process, at 1.62, 1.8 and 1.98 V and at -40, 27 and 105 C, and the timing bench at its four worst points and at tt, sf and fs, in `doc/crossings.md` (`make crossings` on this tree, at its step control). Every one of the 52 runs met its rows. The split runs from 220 mV (fs, 1.62 V, 105 C) to 627 mV (sf, 1.98 V, -40 C), the latch split is least at the same fs point (216 mV), and the transfer is least at sf, 1.62 V, -40 C (74.8%) and at least 89% wherever the process is not sf. The longest access (1.81 ns) and word-line delay (0.81 ns) are at ss, 1.62 V, -40 C. The least latch margin (433 ps), precharge gap (95 ps) and lead of wen over the word line (111 ps) are all at ff, 1.98 V, -40 C. At tt and 1.8 V the split falls smoothly with temperature (455, 413 and 356 mV at -40, 27 and 105 C).
 
 ## Power
 
-The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words holding inverse checkerboards, so every write flips the cells it writes and every read toggles every dout bit. Each block has its own supply, and the figures are averaged over eight cycles after four warm-up cycles. They come from the power bench of the CI run of commit 1ce284d.
+The power bench writes and reads in turn at 50 MHz, 1.8 V and 27 C, on words holding inverse checkerboards, so every write flips the cells it writes and every read toggles every dout bit. Each block has its own supply source in the bench, the columns two of them (vdd for the cells and precharge, vdd_sa for the sense amplifiers and output latches), so the breakdown is measured. The power is averaged over eight cycles after four warm-up cycles, and the energy of a write or a read is the charge of its supply over the cycle from its rising edge to the next, precharge included, averaged over the four of each. The figures come from the power bench of the CI run of commit f32d6d9.
 
-| Block | Power (uW) |
-|---|---|
-| input latches | 24.0 |
-| control | 55.0 |
-| sense-enable delay | 28.6 |
-| decoder | 10.0 |
-| 16 columns | 130.0 |
-| total | 247.7 |
+| Block | Power (uW) | Energy a write (pJ) | Energy a read (pJ) |
+|---|---|---|---|
+| input latches | 17.1 | 0.62 | 0.07 |
+| control | 53.7 | 1.28 | 0.87 |
+| sense-enable delay, sae and iso drivers | 32.6 | 0.42 | 0.88 |
+| decoder | 9.8 | 0.18 | 0.21 |
+| cells and precharge, 16 columns | 64.7 | 1.67 | 0.92 |
+| sense amplifiers and output latches, 16 columns | 21.8 | 0.00 | 0.87 |
+| total | 199.7 | 4.17 | 3.81 |
 
-The total meets the 250 uW row by 2.3 uW, and misses the plan's 225 uW budget by about 23 uW. The power bench runs trap at reltol 1e-4, which agrees with the tightest setting within 0.3% at ss, fs and tt, where ngspice's default reltol read 0.7% low. Two cuts brought it down from 262.7 uW. The read word line is cut two chain stages before sae, so a read at tt leaves its low bit line near 1.1 V instead of at ground (about 10 uW). The write cut-off PMOS keep s and sb, which carry about as much capacitance as a bit line, from following the write drivers to ground (about 14 uW in the columns, against 6.6 uW for the write_cut driver in the control). In the columns the precharge of the bit lines, the output latches and the sense amplifiers take most of what is left. The attempts and their figures are in the design failures note.
+The total meets the 250 uW row by 50.3 uW and the plan's 225 uW budget by 25.3 uW. The released macro drew 247.7 uW, 130.0 of it in the columns, and three changes took the columns to 86.5 uW:
+
+- The output latch is a NAND set-reset latch driven straight from s and sb. The sae-gated sense gates, the saeb inverter and the set and reset inverters that switched in every column on every read are gone. The sense amplifiers' and output latches' supply now takes 0.87 pJ a read, of which the 16 dout loads of 10 fF take about 0.26 pJ (half of 16 x 10 fF x 1.8 V squared, as every read toggles every dout bit).
+- On a write, wen rises ahead of the word line, so the old data no longer pulls the second bit line down before the cell flips. The cells and precharge take 1.67 pJ a write, and the sixteen written bit lines' full swing alone is about 1.47 pJ (16 x 28.4 fF x 1.8 V squared, with the bit-line capacitance of the model's run).
+- s and sb sit behind one pass PMOS instead of two, and iso keeps them off the bit lines through a write. The loser of a read still falls to ground and is restored through the precharge with its bit line, and the bench's supplies do not separate the two within the cells' and precharge's 0.92 pJ a read.
+
+The power bench runs trap at reltol 1e-4, which agreed with the tightest setting within 0.3% at ss, fs and tt on the released macro. The attempts and their figures are in the design failures note.
 
 ## Mismatch
 
@@ -141,7 +159,7 @@ The butterfly is the snm bench's at sf, 1.62 V, 105 C, the worst corner of the r
 
 ![Read SNM, write trip and sense offset over their mismatch samples](mismatch.png)
 
-The histograms hold every sample of the mismatch rows, from `signoff sim signoff/zamline.toml snm write sense` with the rows' own seeds, as `make plots` runs it. They give the same means and sigmas as the CI run: read SNM 342 and 318 mV mean with 11.0 and 12.1 mV sigma at sf, 1.62 V, -40 and 105 C; write trip 439 and 419 mV mean with 27.1 and 28.3 mV sigma at fs; sense offset 9.2 and 10.9 mV sigma at ss, -40 and 105 C (8.8 and 10.2 mV at sf). The dotted lines are the goals of 60 mV (read SNM) and 150 mV (write trip) for the mean less 4 sigma, which every sample also clears.
+The histograms hold every sample of the mismatch rows of the CI run of commit f32d6d9, with the rows' own seeds (`make plots` runs the same benches): read SNM 342 and 318 mV mean with 11.0 and 12.1 mV sigma at sf, 1.62 V, -40 and 105 C; write trip 439 and 419 mV mean with 27.1 and 28.3 mV sigma at fs; sense offset 9.1 and 8.5 mV sigma at ss, -40 and 105 C (8.7 and 8.3 mV at sf), on the extracted sense amplifier and output latch, with means of 1.5 to 1.8 mV at the four points. The released schematic sense amplifier gave 9.2 and 10.9 mV sigma at ss. The same seeds serve every point, so the four means are not independent. The dotted lines are the goals of 60 mV (read SNM) and 150 mV (write trip) for the mean less 4 sigma, which every sample also clears.
 
 ## Read-access model
 
@@ -155,11 +173,11 @@ The model reads access as t(clk to clk_d) + t(chain) + t(SA) + t(out), and the s
 | extracted column, word line up in 50 ps as precharge ends | C_bl, from the slope of the falling bit line from 0.3 to 0.5 V below vdd, once the word line has settled |
 | extracted column under the replayed pre_b, word line and sae | t(SA), sae to the latch deciding, and t(out), latch to dout, the slower of a 1 and a 0, and the latch split (s - sb at sae 10%) |
 
-The cell and bit-line blocks run for a 1 (read on blb) and a 0 (read on bl), and the model takes the smaller split. At tt, 1.8 V, 27 C the terms are 0.157 ns clock, 0.590 ns chain, 0.068 ns sense and 0.422 ns output, so 1.237 ns against 1.243 ns on the whole macro (0.45% short). On bl the cell draws 75 uA in the window (123 uA at the word line's peak) into 26.4 fF, so the split is 318 mV against 357 mV on the whole macro, and the latch split 102 mV against 104 mV. These figures are from the model's blocks on the netlists of `signoff sim signoff/zamline.toml model --corner tt`, and the CI run gives the rows.
+The cell and bit-line blocks run for a 1 (read on blb) and a 0 (read on bl), and the model takes the smaller split. At tt, 1.8 V, 27 C the terms are 0.157 ns clock, 0.686 ns chain, 0.055 ns sense and 0.312 ns output, so 1.210 ns against 1.194 ns on the whole macro (1.37% long). The far word line peaks at 1.51 V and falls through 50% at 0.749 ns, before sae reaches 10% at 0.780 ns, so the window ends at the word line's fall. In that 0.183 ns window the cell draws 76.5 uA (111 uA at the word line's peak) into 28.4 fF, so the split is 493 mV against 413 mV on the whole macro, and the latch split 419 mV against 390 mV. The model's split is 19% over the transistors' here, where on the released macro it was 11% under (318 against 357 mV); we have not traced the change. These figures are from the model bench of the CI run of commit f32d6d9, which also gives the rows.
 
 ![Model access and split over process, supply and temperature, with the transistor runs](shmoo.png)
 
-`make shmoo` runs the blocks at every process, at 1.62, 1.8 and 1.98 V and -40, 27 and 105 C (45 runs, 24 core-minutes), and the table in `doc/shmoo.md` sets each point beside the read bench on the whole macro from `make crossings`, both at the step control of this tree. The model's access is 0.1 to 0.9% short at every point. Its split is under the transistors' at 41 of the 45 points, by up to 16% (ff, 1.8 V, 105 C: 288 against 344 mV), and over at three, by up to 21% (sf, 1.62 V, -40 C: 544 against 449 mV). The least model split is 189 mV and the least model latch split 67 mV, both at fs, 1.62 V, 105 C, where the transistors give 222 mV and 67.6 mV.
+`make shmoo` runs the blocks at every process, at 1.62, 1.8 and 1.98 V and -40, 27 and 105 C (45 runs, 15 core-minutes), and the table in `doc/shmoo.md` sets each point beside the read bench on the whole macro from `make crossings`, both on this tree at its step control. The model's access is within 2.0% of the transistors' at every point. Its split is over the transistors' at all 45 points, by 13% (sf, 1.98 V, 105 C: 555 against 491 mV) to 58% (tt, 1.62 V, -40 C: 601 against 380 mV), where on the released macro it was under at 41 of them. The least model split is 271 mV and the least model latch split 240 mV, both at fs, 1.62 V, 105 C, where the transistors give 220 and 216 mV. No row holds the model's split away from tt, and its error there (19%) has not been traced.
 
 ## Self-test
 
@@ -182,7 +200,7 @@ done rises in the 161st cycle after reset release. From then on the controller i
 
 In simulation the compare counts X or Z on dout as a mismatch. Synthesis builds the RTL's !== as !=, so the synthesised controller passes X on to the maps instead. X detection is a simulation aid and means nothing in silicon.
 
-The real-number model of the macro (`rtl/zamline_model.sv`) carries each column's bit-line voltages in millivolts, the latch split that s and sb pass to the sense latch, a sense offset of alternating sign by column, and the read access delay. A column reads the sign of its bit-line difference, scaled to the latch split, plus its offset. The split, latch split and access are the read-access model's at tt, 1.8 V, 27 C (318 mV, 102 mV and 1.237 ns in `tb/model_figures.csv`, which `make shmoo` writes and CI does not rebuild), and the offset is six times the sense bench's 11.0 mV sigma (66 mV). The model reports every setup (2 ns) and hold (1 ns) violation of addr, we and din, and puts X into the word or onto dout of a violated access.
+The real-number model of the macro (`rtl/zamline_model.sv`) carries each column's bit-line voltages in millivolts, the latch split that s and sb pass to the sense latch, a sense offset of alternating sign by column, and the read access delay. A column reads the sign of its bit-line difference, scaled to the latch split, plus its offset. The split, latch split and access are the read-access model's at tt, 1.8 V, 27 C of the released macro (318 mV, 102 mV and 1.237 ns in `tb/model_figures.csv`), and the offset is six times the released sense bench's 11.0 mV sigma (66 mV). `make shmoo` writes that file, and this tree keeps the released figures, because the March bench's cases at the split floor were set on a latch that saw a third of the split. The model of this tree gives 493 mV, 419 mV and 1.210 ns at tt, so at the 100 mV floor the latch would see about 85 mV, over the offset. The model reports every setup (2 ns) and hold (1 ns) violation of addr, we and din, and puts X into the word or onto dout of a violated access.
 
 The March bench (`tb/march_tb.sv`) runs the controller against the model in 40 runs, each from reset, and checks both maps of each. In every run it also checks:
 
@@ -210,7 +228,7 @@ The March bench (`tb/march_tb.sv`) runs the controller against the model in 40 r
 
 In the reset runs the bench asserts rst for one cycle and drives dout with 5a5a from then until the third cycle after release. No read expects a word of mixed bits, so a compare left pending across the reset flags a word. A stuck dout bit fails every word, as a latch split below the offset does, and only the column map tells the two apart.
 
-At the 100 mV floor the latch sees 32 mV, under the 66 mV offset, so every word is expected to fail there. The macro itself keeps at least 67.6 mV at the latch (fs), which the latch_split row holds at 66 mV. The timing bench checks the setup and hold reports at 2.1 and 1.9 ns before and 0.9 and 1.1 ns after the edge, and that dout changes at the access delay. The reset test checks every output bit for X or Z after reset.
+At the 100 mV floor the latch sees 32 mV, under the 66 mV offset, so every word is expected to fail there. The macro itself keeps at least 216 mV at the latch (fs, CI run of commit f32d6d9), which the latch_split row holds at 66 mV. The timing bench checks the setup and hold reports at 2.1 and 1.9 ns before and 0.9 and 1.1 ns after the edge, and that dout changes at the access delay. The reset test checks every output bit for X or Z after reset.
 
 `tb/run.sh` exits 1 when a bench reports failures. The sign-off configuration calls it with `--figure`, which exits 0 once the simulation has run and printed its figure, so that the row judges the figure and a planted fault fails the row rather than the run.
 
@@ -248,12 +266,12 @@ At 1.28 V the compare of dout closes, but the controller as a whole does not. Th
 |---|---|
 | precharge | two precharge PMOS and an equalizer, 0.5/0.15 |
 | write driver | per bit line an NMOS stack, wen next to the bit line, 1.0/0.15 |
-| sense amplifier | write cut-off PMOS 1.0/0.15 in series with isolation PMOS 1.0/0.15, cross-coupled PMOS 1.0/0.15, input pair 2.0/0.30, tail 2.0/0.15 |
-| output latch | sense gates 1.0 and 0.5 wide, off while sae is low; set and reset inverters; NAND-NAND latch 1.0/0.5; dout = NAND(set_b, qob) |
-| decoder | two 2-to-4 predecoders, NAND3 per row with wl_en, word-line driver 2.6/0.18 over 1.0/0.15 |
-| control | non-overlap chain, pre_b (13 um driver), wl_en, wen, latch enables; logic PMOS 0.18 um long |
-| sense-enable delay | four 0.42/0.25 inverters, NAND3 with clk and the latched read, three drivers to 16/6 um; word-line cut NAND3 on the second stage |
+| sense amplifier | pass PMOS 1.5/0.15 on iso, cross-coupled PMOS 1.0/0.15, input pair 2.0/0.30, tail 2.0/0.15 |
+| output latch | NAND set-reset latch on s and sb, 0.6/0.18 PMOS and 0.6/0.15 NMOS; dout inverter 1.0/0.18 over 0.5/0.15 |
+| decoder | two 2-to-4 predecoders, NAND3 per row with wl_en, word-line driver 2.6/0.18 over 2.4/0.15 |
+| control | non-overlap chain, pre_b (13 um driver), wl_en, write_n, wen, latch enables; logic PMOS 0.18 um long |
+| sense-enable delay | six 0.42/0.25 inverters, NAND3 with clk and the latched read, three drivers to 8/3 um; word-line cut NAND3 on the second stage; iso NAND2 8/6 um on drive2 and write_n |
 
 ## Limits of this release
 
-The power row is met with 2.3 uW to spare, and the plan's 225 uW budget is not (see Power). The decoder, control, sense-enable delay and input latches are schematic, with estimated wire loads. The model's split is not a sign-off figure away from tt, where the split row on the whole macro holds at every corner.
+The read rows are taken on the edge column of one extracted column, with its fifteen neighbours as loads, so no figure yet sees the coupling between neighbouring columns in a drawn array. The sense-offset rows drive the bit lines through 200 ohm, so they see neither the bit lines' load during regeneration nor any imbalance of bl and blb. The decoder, control, sense-enable delay and input latches are schematic, with estimated wire loads. The model's split is not a sign-off figure away from tt, where the split row on the whole macro holds at every corner. The real-number model still carries the released macro's split, latch split and access (see Self-test). The sense amplifier and output latch take 0.60 ns from sae to dout at ss, over their 0.55 ns share of the access budget, which the chain makes up.

@@ -33,7 +33,7 @@ The first whole macro drew 333 uW at tt (`signoff sim signoff/zamline.toml power
 A 0.15 um pfet_01v8 that is off leaks about 19 nA per um at ff, 1.98 V, 105 C. The first idle periphery drew 10.7 uA (42 nA per bit), and the bitcell's 0.42/0.15 um pull-up alone leaked 8 nA. The logic PMOS went to 0.18 um, with the timed pull-ups about 30% wider, and the sizing search moved the bitcell pull-up to 0.18 um (1.7 nA).
 
 ## wen overlapping precharge at ff
-Gated from clk_d, wen rose only 8 ps after pre_b reached 90% of vdd at ff, and 16 ps before it in one trial, so the write drivers could fight the precharge. wen is now gated from wl_en, so it rises with the word line, at least 170 ps after pre_b.
+Gated from clk_d, wen rose only 8 ps after pre_b reached 90% of vdd at ff, and 16 ps before it in one trial, so the write drivers could fight the precharge. wen was then gated from wl_en, so it rose with the word line, at least 170 ps after pre_b. That cost the write energy of the second bit line, and wen now follows write_n, which pre_b itself gates, so it cannot rise before precharge is off (see Output latch power and the timing bench's precharge_gap).
 
 ## Subcircuit parameter named ln
 A gate leaf with a length parameter `ln` failed with "Expression err: ln", because ln is an ngspice function. The leaves take `lnmos` and `lpmos`.
@@ -76,7 +76,7 @@ In attempt 8 the cut-off gates took we_l straight from the input latch. we_l cha
 With a chain of two 0.45 um stages, shorting both left sae_n falling straight after clk_d. The read word line is cut by sae_n, so it never rose at the far column, dout never moved, and the read bench's word-line and access measures found nothing. A run without figures is no catch. The chain became four 0.27 um stages with the same delay (0.25 um since attempt 8), and the planted fault drops two of them, so the word line still rises and the split falls to a few tens of millivolts. Since the read word-line cut moved to the second stage, the fault fires sae with the cut, and in the CI run the split fell to at most 48 mV at tt, ff and sf, while at ss and fs the faulty read never moved dout.
 
 ## Model split from the peak read current
-The first read-access model took the cell's read current with its word line held at the far word line's peak (123 uA at tt) and gave a split of 570 mV at tt, against 347 mV from the read bench on the whole macro. The far word line is still rising through most of the window between its 50% point and sae at 10% (it peaks at 1.58 V at tt only as sae starts, and at 1.40 V at sf, 1.62 V, -40 C), so the cell draws far less than its peak current for most of that time. The model now takes the cell's mean current under the far word line's own waveform, replayed from the front-end block, from its 50% point to the earlier of sae at 10% and its fall (75 uA at tt). In all 45 points of `make shmoo` the word line falls after sae at 10%, so the fall branch of the equation is reached only in its unit test. The sense deck of the first model also read only a 1, while the read bench takes the slower of a 1 and a 0, and the model's access was 6.5% short at tt. With both values it is 3.2% short.
+The first read-access model took the cell's read current with its word line held at the far word line's peak (123 uA at tt) and gave a split of 570 mV at tt, against 347 mV from the read bench on the whole macro. The far word line is still rising through most of the window between its 50% point and sae at 10% (it peaks at 1.58 V at tt only as sae starts, and at 1.40 V at sf, 1.62 V, -40 C), so the cell draws far less than its peak current for most of that time. The model now takes the cell's mean current under the far word line's own waveform, replayed from the front-end block, from its 50% point to the earlier of sae at 10% and its fall (75 uA at tt). In all 45 points of `make shmoo` the word line falls after sae at 10%, so the fall branch of the equation is reached only in its unit test. Since the word-line driver's pull-down went to 2.4 um, the word line falls first at tt (50% at 0.749 ns against sae's 10% at 0.780 ns, model of the CI run of commit f32d6d9), and the fall branch is reached. The sense deck of the first model also read only a 1, while the read bench takes the slower of a 1 and a 0, and the model's access was 6.5% short at tt. With both values it is 3.2% short.
 
 ## Bit-line capacitance taken inside the word line's rise
 The model then took C_bl from the falling bit line between 0.1 and 0.3 V below vdd, with the word line rising in 150 ps from the moment precharge ends. At ff, 1.98 V, -40 C that whole window lay inside the word line's rise, so the cell drew less than the steady current that the equation divides by, and C_bl came out at 27.3 fF where a steady probe current gives 21.5 fF (review M1). C_bl then grew with the supply, which junction capacitance does not do, and the model's split at 1.98 V fell up to 24% below the column's own. Raising the word line before precharge ends does not help, because precharge cannot hold the bit line against the cell (it sagged 0.3 V). The word line now rises in 50 ps as precharge ends, the window is 0.3 to 0.5 V below vdd, and the current is taken at 0.4 V below vdd. C_bl is 25.6 and 26.4 fF at tt (the two bit lines) and 24.4 fF at ff, 1.98 V, -40 C, and the split there rose from 340 to 381 mV against 462 mV on the whole macro (model blocks run on the saved netlists of those corners). Both bit lines are now taken, and the split is the smaller side's.
@@ -94,3 +94,14 @@ To bring CI within its time, the sense bench's print step went from 10 to 50 ps 
 
 ## Hold leakage chosen by the solver
 With KLU the hold bench gave 4.09 nA a bit at ff, 1.98 V, 105 C, and 3.42 nA with ngspice's default solver on the same deck. The bench only writes, so the 16 output latches keep the state of the operating point, and the two solvers settled them differently. With every output latch started at dout 0 by `.ic`, both solvers gave 4.14 nA, and with every one at dout 1 the macro leaks 3.42 nA (`signoff sim` of the hold bench and of a copy with the other state, at ff). The bench now starts every output latch at dout 0, the leakier state.
+
+## Latch split held back by the pass PMOS at sf
+With one 1.5 um pass PMOS a side in place of the isolation and write cut-off pair, the read bench on an edited copy of the extracted column (cut-off devices removed, isolation devices widened) gave 70% of the split on s and sb at fs but 54% at sf. The four-stage chain fired sae while s and sb still lagged the bit lines. Two more chain stages, which leave the cut on the second stage, let them settle: 96% at fs and 76% at ss, but still 55 to 58% at sf, where s and sb stopped near 1.18 V over a bit line at 0.79 to 0.81 V. At sf, -40 C the slow PMOS, with 0.45 V of body bias, cannot pull its source much below 1.2 V, so the latch cannot see more than about 0.45 V of any split. Moving iso from sae's stage to two gates after sae changed nothing there (sb at 1.186 against 1.176 V).
+
+The split at sf was simply too large (785 mV on the drawn column, against 368 mV at fs), because the far word line took about 0.2 ns to fall after the cut. The word-line driver's pull-down went from 1.0 to 2.4 um, with the row NAND3 left as it was. The split at sf fell to 584 mV and the transfer rose to 64%, and fs kept 222 mV of split with 94% on the latch (`signoff sim signoff/zamline.toml read` on copies of the tree with the pull-down at 1.0, 1.2, 1.4, 1.7, 2.0 and 2.4 um, at fs, sf and ss). An attempt that also widened the row NAND3's pull-ups to 1.68 um, on the edited column, collapsed the split at fs to 45 mV, as the cut-path sizing of an earlier attempt did: the larger row node delays the word line's rise while the cut comes sooner.
+
+## Output latch power
+On the edited column the macro drew 262.7 uW at tt with the new sense path, and the sense amplifiers' and output latches' own supply took 2.25 pJ a read. The output latch's saeb inverter, its sae-gated NOR sense gates and its set and reset inverters all swing on every read in every column. s and sb rest high and only the loser of a read falls, so they now set and reset a NAND latch directly, and that supply fell to 0.82 pJ a read (213.6 uW in all, edited column). Before sae the falling side follows its bit line, by at most about 0.45 V at sf, and always towards the value that the sense amplifier then decides, so a partial set ahead of sae goes the right way.
+
+## Planted sense-chain fault with six stages
+With six chain stages the plan's slip, two inverters short, fires sae where the four-stage chain did, and the split holds: on a copy with chain5 and chain6 removed the read bench at sf gave 286 mV of split and 169 mV on the latch, and only the transfer row missed, at 59.1% against 60%. A fault caught by so thin a miss proves little, so the planted slip now wires the sense-enable gate to the cut's tap (chain2), as a slip of the new chain could. sae then fires with the cut, and in the CI run of commit f32d6d9 the split fell to 3.7 to 42 mV at the five corners and the model's split to 15 mV.
