@@ -98,7 +98,7 @@ With KLU the hold bench gave 4.09 nA a bit at ff, 1.98 V, 105 C, and 3.42 nA wit
 ## Latch split held back by the pass PMOS at sf
 With one 1.5 um pass PMOS a side in place of the isolation and write cut-off pair, the read bench on an edited copy of the extracted column (cut-off devices removed, isolation devices widened) gave 70% of the split on s and sb at fs but 54% at sf. The four-stage chain fired sae while s and sb still lagged the bit lines. Two more chain stages, which leave the cut on the second stage, let them settle: 96% at fs and 76% at ss, but still 55 to 58% at sf, where s and sb stopped near 1.18 V over a bit line at 0.79 to 0.81 V. At sf, -40 C the slow PMOS, with 0.45 V of body bias, cannot pull its source much below 1.2 V, so the latch cannot see more than about 0.45 V of any split. Moving iso from sae's stage to two gates after sae changed nothing there (sb at 1.186 against 1.176 V).
 
-The split at sf was simply too large (785 mV on the drawn column, against 368 mV at fs), because the far word line took about 0.2 ns to fall after the cut. The word-line driver's pull-down went from 1.0 to 2.4 um, with the row NAND3 left as it was. The split at sf fell to 584 mV and the transfer rose to 64%, and fs kept 222 mV of split with 94% on the latch (`signoff sim signoff/zamline.toml read` on copies of the tree with the pull-down at 1.0, 1.2, 1.4, 1.7, 2.0 and 2.4 um, at fs, sf and ss). An attempt that also widened the row NAND3's pull-ups to 1.68 um, on the edited column, collapsed the split at fs to 45 mV, as the cut-path sizing of an earlier attempt did: the larger row node delays the word line's rise while the cut comes sooner.
+The split at sf was simply too large (785 mV on the drawn column, against 368 mV at fs), because the far word line took about 0.2 ns to fall after the cut. The word-line driver's pull-down went from 1.0 to 2.4 um, with the row NAND3 left as it was. The split at sf fell to 584 mV and the transfer rose to 64%, and fs kept 222 mV of split with 94% on the latch (`signoff sim signoff/zamline.toml read` on copies of the tree with the pull-down at 1.0, 1.2, 1.4, 1.7, 2.0 and 2.4 um, at fs, sf and ss). An attempt that also widened the row NAND3's pull-ups to 1.68 um, on the edited column, collapsed the split at fs to 45 mV, as the cut-path sizing of an earlier attempt did: the larger row node delays the word line's rise while the cut comes sooner. With iso then taken beside sae instead of two gates after it (review R4-1), the CI run of commit f32d6d9 gave 567 mV of split at sf with 74.8% on the latch.
 
 ## Output latch power
 On the edited column the macro drew 262.7 uW at tt with the new sense path, and the sense amplifiers' and output latches' own supply took 2.25 pJ a read. The output latch's saeb inverter, its sae-gated NOR sense gates and its set and reset inverters all swing on every read in every column. s and sb rest high and only the loser of a read falls, so they now set and reset a NAND latch directly, and that supply fell to 0.82 pJ a read (213.6 uW in all, edited column). Before sae the falling side follows its bit line, by at most about 0.45 V at sf, and always towards the value that the sense amplifier then decides, so a partial set ahead of sae goes the right way.
