@@ -27,7 +27,7 @@ xwldrv wl_n wl_en vdd vss inv wn=2.0 wp=5.0 lnmos=0.15 lpmos=0.18            $ 1
 * amplifier's pass devices off through a write (iso in the sense-enable delay), and wen follows it,
 * so those devices are off before the written bit line falls. Held up by we_l alone it stayed up
 * through the next precharge whenever we changed early, and left s or sb low into a read.
-xwcnand pre_b we_l write_n vdd vss nand2 wn=4.0 wp=6.0 lnmos=0.15 lpmos=0.18   $ pre_b at the top of the stack; the isolation gate's 28 um and 38 um of wire
+xwcnand pre_b we_l write_n vdd vss nand2 wn=4.0 wp=6.0 lnmos=0.15 lpmos=0.18   $ pre_b at the top of the stack; the isolation gate's 14 um and 38 um of wire
 xwcinv write_n write_cut vdd vss inv wn=0.84 wp=2.1 lnmos=0.15 lpmos=0.18      $ the wen gate alone
 
 * WRITE ENABLE

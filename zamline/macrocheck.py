@@ -138,20 +138,21 @@ def main(argv):
     if len(argv) not in (3, 4) or (len(argv) == 4 and argv[3] not in SEQUENCES):
         sys.exit(f"usage: python3 -m zamline.macrocheck RUN_FOLDER VDD [{'|'.join(SEQUENCES)}]")
     folder, vdd = Path(argv[1]), float(argv[2])
-    cycles = SEQUENCES[argv[3] if len(argv) == 4 else "macro"]()
+    sequence = argv[3] if len(argv) == 4 else "macro"
+    cycles = SEQUENCES[sequence]()
     try:
         time, dout = load_transient(folder / "dout.txt", BITS)
         errors = bit_errors(time, dout, cycles, vdd)
         time, margin_vectors = load_transient(folder / "margin.txt", 4)
         margin = latch_margins(time, *margin_vectors.T, cycles, vdd).min()
-        if len(argv) == 4 and argv[3] == "timing":
+        if sequence == "timing":
             time, vectors = load_transient(folder / "write_enable.txt", 3)
             gap, lead = write_enable_timing(time, *vectors.T, cycles, vdd)
     except MeasurementError as error:
         sys.exit(f"Error: {error}")
     print(f"bit_errors = {errors}")
     print(f"latch_margin = {margin * 1e12:.1f}")
-    if len(argv) == 4 and argv[3] == "timing":
+    if sequence == "timing":
         print(f"precharge_gap = {gap * 1e12:.1f}")
         print(f"wen_lead = {lead * 1e12:.1f}")
 
