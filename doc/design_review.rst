@@ -559,3 +559,9 @@ and ff and a DC sweep of the output latch's NAND at four corners.
      - Each passage corrected
      - reading
      - fixed
+   * - CLK1
+     - A slow clk rising edge brings the word-line cut with the enable, so reads fail at ff, cold
+     - medium
+     - The datasheet limits clk edges to the benches' 150 ps
+     - none; every bench drives clk with 150 ps edges
+     - fixed in the datasheet

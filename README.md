@@ -29,7 +29,7 @@ Figures from the CI run of commit f32d6d9 (`make check` on a clean clone with an
 
 | Row | Limit | Figure | Netlist |
 |---|---|---|---|
-| Checkerboard and inverse at 50 MHz, whole macro, every corner | 0 bit errors of 512 | 0 at every corner | extracted column |
+| Checkerboard and inverse at 50 MHz with 150 ps clock edges, whole macro, every corner | 0 bit errors of 512 | 0 at every corner | extracted column |
 | Read SNM, worst corner (sf, 105 C), 1.62 V | at least 160 mV | 330 mV | extracted bitcell |
 | Read SNM mean - 4 sigma, 200 samples, sf, 1.62 V | at least 60 mV | 298 mV cold, 270 mV hot | extracted bitcell |
 | Write trip mean - 4 sigma, 200 samples, fs, 1.62 V | at least 150 mV | 331 mV cold, 306 mV hot | extracted bitcell |

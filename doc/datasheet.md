@@ -8,7 +8,7 @@ The bitcell and the column are drawn in Magic and extracted with capacitance onl
 
 | Port | Direction | Description |
 |---|---|---|
-| clk | input | Rising edge starts an access; idle with clk low. 50 MHz, 50% duty. The high phase of a write must not exceed 40 ns (s and sb float while it lasts). |
+| clk | input | Rising edge starts an access; idle with clk low. 50 MHz, 50% duty. The high phase of a write must not exceed 40 ns (s and sb float while it lasts). Its edges must be no slower than the benches' 150 ps (0 to 100%, through 200 ohm): a slower rising edge shortens the read word line, and reads fail at the fast corner, cold. |
 | we | input | 1 writes din to addr, 0 reads addr. Sampled with addr and din at the rising edge. |
 | addr[3:0] | input | Word address, a0 the LSB. |
 | din[15:0] | input | Write data. |
