@@ -53,7 +53,7 @@ The read rows are taken on the edge column of one extracted column. The plan set
 
 ## CI
 
-The CI run of commit f32d6d9 took 2403 s wall on 8 cores, with 6 simulations at once and nothing beside it. Its ngspice runs took 139.6 core-minutes, timed from each run's own log by `python3 -m zamline.runtimes build/signoff`, which `make check` prints: 128.9 in the zamline configuration, 10.6 in the column configuration and 0.1 in the bitcell configuration. The five macro runs take 67.2 core-minutes (755 to 833 s each), the read bench 36.2 (five runs in each configuration 20.1, the sense-chain fault's five 11.1, and the model's two benches 5.0), the 1,010 short runs of the snm, write and sense benches 17.1, the timing bench at ss and ff 9.5, hold 5.1 and power 4.2. pytest (105 s), the OpenROAD flow, the Icarus benches, DRC, LVS and extraction are not in that count. On a 2-core machine the simulations alone take about 70 minutes, so CI should finish there in about 80 minutes, within its 120-minute limit. On the released macro the macro runs took 648 to 712 s each. The CI run of commit 5f823c1, which changed only docs, tables, one row's reason and the shmoo table's reader after f32d6d9, took 2365 s and 144.7 core-minutes (zamline 133.1, column 11.5, bitcell 0.1), so two runs of the same simulations differ by about 4%, and the 150 core-minute budget has only 5 to 10 core-minutes to spare.
+The CI run of commit f32d6d9 took 2403 s wall on 8 cores, with 6 simulations at once and nothing beside it. Its ngspice runs took 139.6 core-minutes, timed from each run's own log by `python3 -m zamline.runtimes build/signoff`, which `make check` prints: 128.9 in the zamline configuration, 10.6 in the column configuration and 0.1 in the bitcell configuration. The five macro runs take 67.2 core-minutes (755 to 833 s each), the read bench 36.2 (five runs in each configuration 20.1, the sense-chain fault's five 11.1, and the model's two benches 5.0), the 1,010 short runs of the snm, write and sense benches 17.1, the timing bench at ss and ff 9.5, hold 5.1 and power 4.2. pytest (105 s), the OpenROAD flow, the Icarus benches, DRC, LVS and extraction are not in that count. On a 2-core machine the simulations alone take about 70 minutes, so CI should finish there in about 80 minutes, within its 120-minute limit. On the released macro the macro runs took 648 to 712 s each. The CI run of commit 5f823c1, which changed only docs, tables, one row's reason and the shmoo table's reader after f32d6d9, took 2365 s and 144.7 core-minutes (zamline 133.1, column 11.5, bitcell 0.1). The CI run of commit 2b3ca82, which changed only docs after those, took 2502 s on 8 cores and 151.9 core-minutes (zamline 140.6, column 11.2, bitcell 0.1; macro runs 860 to 960 s each), 1.9 over the plan's 150 core-minute budget. Runs of the same simulations thus differ by up to 9%, and the budget has no margin left. On a 2-core machine 151.9 core-minutes are about 76 minutes of simulation, still within the 120-minute limit.
 
 Every configuration sets KLU. The timing bench's project rows run at ss and ff in CI, and `make crossings` runs them at tt, sf and fs.
 
